@@ -1,0 +1,87 @@
+lemixtrim noise estimate
+.include ../netlist/lemixtrim_core.spice
+.include ../netlist/lemixtrim_bias.spice
+.include ../netlist/lemixtrim_dac.spice
+.param lo_hold=0.3
+
+vsupply vdd 0 {vdd}
+vcore_a vdd_core_a 0 {vdd}
+iref_a vdd iref_a 10u
+iref_b vdd iref_b 10u
+
+* differential source emf, split onto both halves of both copies
+vin emf 0 dc 0 ac 1
+ehalfp srcp vrf_dc emf 0 0.5
+ehalfn srcn vrf_dc emf 0 -0.5
+vrf_dc vrf_dc 0 0.9
+
+* copy a: quad held, rf at the gm gates through 50 ohm
+xbias_a vdd 0 iref_a pin_rfp_a pin_rfn_a pin_lop_a pin_lon_a grfp_a grfn_a glop_a glon_a nbias_a ndac_a lemixtrim_bias
+xcore_a vdd_core_a 0 grfp_a grfn_a glop_a glon_a nbias_a outp outn vcmo_a lemixtrim_core
+xdac_a vdd 0 ndac_a vdd 0 0 0 0 0 outp outn lemixtrim_dac
+rsp_a srcp grfp_a 50
+rsn_a srcn grfn_a 50
+rpin_rfp_a pin_rfp_a 0 50
+rpin_rfn_a pin_rfn_a 0 50
+rpin_lop_a pin_lop_a 0 50
+rpin_lon_a pin_lon_a 0 50
+vhold_p hold_p 0 1.5
+vhold_n hold_n 0 0.9
+rhold_p hold_p glop_a 50
+rhold_n hold_n glon_a 50
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* copy b: the input network as driven from the pins, for its loss at 2.41 GHz
+xbias_b vdd 0 iref_b pin_rfp_b pin_rfn_b pin_lop_b pin_lon_b grfp_b grfn_b glop_b glon_b nbias_b ndac_b lemixtrim_bias
+xcore_b vdd 0 grfp_b grfn_b glop_b glon_b nbias_b outp_b outn_b vcmo_b lemixtrim_core
+xdac_b vdd 0 ndac_b vdd 0 0 0 0 0 outp_b outn_b lemixtrim_dac
+ehalfp_b srcp_b 0 emf 0 0.5
+ehalfn_b srcn_b 0 emf 0 -0.5
+rsp_b srcp_b pin_rfp_b 50
+rsn_b srcn_b pin_rfn_b 50
+rpin_lop_b pin_lop_b 0 50
+rpin_lon_b pin_lon_b 0 50
+rhold_pb hold_p glop_b 50
+rhold_nb hold_n glon_b 50
+cloadpb outp_b 0 0.5p
+cloadnb outn_b 0 0.5p
+
+.control
+set num_threads=1
+
+* hold the gates at the bias block's own common modes
+* the 50 ohm gate sources pull on vcmrf through rb, so settle the hold by repetition
+op
+repeat 4
+  let vcmrf = v(xbias_a.vcmrf)
+  let vhigh = v(xbias_a.vcmlo) + 0.3
+  let vlow = v(xbias_a.vcmlo) - 0.3
+  alter vrf_dc dc = $&vcmrf
+  alter vhold_p dc = $&vhigh
+  alter vhold_n dc = $&vlow
+  op
+end
+let vcmrf = v(xbias_a.vcmrf)
+let vcmlo = v(xbias_a.vcmlo)
+let load_drop_v = v(vdd_core_a) - v(outp)
+let core_current_a = -i(vcore_a)
+print vcmrf vcmlo load_drop_v core_current_a > noise_op.txt
+
+* input network loss at 2.41 GHz, copy b
+ac lin 1 2.41g 2.41g
+let k_gate_rf = abs(v(grfp_b) - v(grfn_b))
+print k_gate_rf > noise_rf.txt
+
+* held-quad gain at 10 MHz, copy a
+ac lin 1 10meg 10meg
+let gain_held = abs(v(outp) - v(outn))
+let k_gate_if = abs(v(grfp_a) - v(grfn_a))
+print gain_held k_gate_if > noise_if.txt
+
+* output noise at 10 MHz, copy a
+noise v(outp, outn) vin lin 1 10meg 10meg
+let onoise_v2hz = onoise_spectrum^2
+print onoise_v2hz > noise_out.txt
+.endc
+.end

@@ -1,0 +1,78 @@
+Design review findings
+======================
+
+The plan of lemixtrim was reviewed before any circuit was designed, by working concrete cases
+through it at the worst corner. Each finding below has the test or run that covers it. A finding
+whose run is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The offset budget counted only the res_high_po body. Narrow series load segments with their
+       head mismatch, and the short-channel factor of the switch threshold, gave about 11 mV of
+       untrimmed sigma, so the 6-bit range covered under 3 sigma.
+     - high
+     - Each load is two parallel segments 3 um wide. The trim range is checked against the
+       measured untrimmed sigma.
+     - ``make trim-all`` records every sample with its untrimmed offset and prints the untrimmed
+       sigma, the worst sample and the span in sigmas. The model's predicted sigma is not built.
+   * - 2
+     - A tail ratio halved in the core costs only 1.6 to 3 dB, so a 7 dB design passes the 6 dB
+       row with it, and a fault in the core stops acting once the core is extracted.
+     - high
+     - The gain fault is planted in the bias block, which stays schematic, as a tail reference
+       diode sized like a tail (ratio 1 instead of 40).
+     - The ``tail_reference_ratio`` fault against spec:conversion_gain_typ. The faulted gain was
+       recorded once at tt as -30.7 dB (``signoff sim signoff/lemixtrim.toml mixer --corner tt``
+       on a patched copy).
+   * - 3
+     - The search compared its final code with code + 1 even at code 63, which is no 6-bit code,
+       so a crossed DAC or an offset beyond the range crashed the search or wrapped to code 0.
+     - high
+     - The neighbour is compared only below 63. An offset beyond the range ends at code 0 or 63
+       and is printed with exit status 0. The polarity of the DAC is assumed, never detected.
+     - ``tests/test_search.py`` and ``tests/test_trim.py`` (offsets of +35 mV and -35 mV, a
+       reversed DAC). The ``dac_crossed`` fault against spec:offset_trimmed.
+   * - 4
+     - At 85 C, 1.62 V and high resistors the load drop leaves the on switch in triode at the LO
+       peak, and at ff and 85 C the tail had almost no room above its saturation voltage.
+     - medium
+     - The headroom table covers both temperatures at 1.62 V and ff at 85 C. The replica stack
+       sets VCMRF and VCMLO.
+     - The mixer bench prints the smallest saturation margin of the tail, gm and quad devices
+       over the LO cycle at every corner, and the drift bench prints them at each supply and
+       temperature point. The crossings run is not done yet and is listed on signoff/pending.
+   * - 5
+     - The gain is set by gm and the load, not by the load over the degeneration. A single
+       170 ohm res_high_po is impossible below about 5.7 um width because of its head.
+     - medium
+     - The gain budget rests on gm/ID. Rdeg is four parallel 3 um segments.
+     - Rows conversion_gain_typ and conversion_gain of the mixer bench. The model's Gm from the
+       transconductor's own run is not built.
+   * - 6
+     - A noise bench with the LO frozen at the coupling capacitors leaves the quad balanced, with
+       no gain, and the Rb network would dominate a 10 MHz noise run.
+     - medium
+     - The noise bench holds the quad gates at VCMLO plus and minus 0.3 V through resistors,
+       drives the gm gates through 50 ohm, takes the input network's loss from an AC run at
+       2.41 GHz, adds the switching-pair noise and the DSB folding, and prints an estimate.
+     - The noise bench (stretch row noise_figure). The model's noise estimate is not built.
+   * - 7
+     - The IIP2 row has no samples, so a model on nominal devices gives an infinite IIP2, and a
+       division by zero could void the shared model run and its gain row.
+     - medium
+     - IIP2 comes from a seeded draw over the kit's mismatch coefficients, and the gain path is
+       independent of it.
+     - Not built. The model bench and its IIP2 test are listed on signoff/pending.
+   * - 8
+     - The CI time estimate left out the reruns of the planted faults.
+     - low
+     - The faults are counted in the estimate.
+     - The CI run's own time, printed by ``.ci/run`` and recorded in the README.

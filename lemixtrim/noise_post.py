@@ -1,0 +1,101 @@
+import math
+import os
+import re
+import sys
+
+BOLTZMANN = 1.380649e-23
+GAMMA = 1.0
+LO_PEAK_DIFFERENTIAL_V = 0.6
+SOURCE_OHMS = 100.0
+
+FILES = {
+    "noise_op.txt": ("vcmrf", "vcmlo", "load_drop_v", "core_current_a"),
+    "noise_rf.txt": ("k_gate_rf",),
+    "noise_if.txt": ("gain_held", "k_gate_if"),
+    "noise_out.txt": ("onoise_v2hz",),
+}
+
+LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+
+
+class NoiseError(Exception):
+    pass
+
+
+def read_values(path, names):
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            match = LINE.match(line)
+            if not match:
+                raise NoiseError(f"{path}:{number}: unparsed line {line.strip()!r}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise NoiseError(f"{path}:{number}: not a number {match.group(2)!r}")
+            if not math.isfinite(value):
+                raise NoiseError(f"{path}:{number}: {match.group(1)} is {value}")
+            values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise NoiseError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def estimate(values, temp_c):
+    """DSB noise figure of the switching mixer from a held-quad .noise run."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    for name in ("gain_held", "k_gate_if", "k_gate_rf", "onoise_v2hz", "core_current_a", "load_drop_v"):
+        if values[name] <= 0:
+            raise NoiseError(f"{name} must be positive, got {values[name]}")
+
+    # held gain from the gm gates, and the source noise it carries
+    gain_gate = values["gain_held"] / values["k_gate_if"]
+    source_held = values["gain_held"] ** 2 * 4 * kt * SOURCE_OHMS
+    device = values["onoise_v2hz"] - source_held
+    if device < 0:
+        raise NoiseError("output noise is below the source's own share")
+
+    # both sidebands of the source reach the output through the commutation
+    source_mixed = 2 * (2 / math.pi) ** 2 * (gain_gate * values["k_gate_rf"]) ** 2 * 4 * kt * SOURCE_OHMS
+
+    # switching pairs: 16 kT gamma I / (pi A) per pair into the load
+    pair_current = values["core_current_a"] / 2
+    load_ohms = values["load_drop_v"] / pair_current
+    switches = 2 * 16 * kt * GAMMA * pair_current / (math.pi * LO_PEAK_DIFFERENTIAL_V) * load_ohms ** 2
+
+    total = source_mixed + device + switches
+    return {
+        "nf_dsb_db": 10 * math.log10(total / source_mixed),
+        "noise_device_share": device / total,
+        "noise_switch_share": switches / total,
+        "noise_source_share": source_mixed / total,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP", "27")
+    try:
+        if not folder:
+            raise NoiseError("no run folder: give one or set SIGNOFF_DIR")
+        values = {}
+        for name, wanted in FILES.items():
+            values.update(read_values(os.path.join(folder, name), wanted))
+        figures = estimate(values, float(temp))
+    except (NoiseError, ValueError) as error:
+        print(f"noise_post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("nf_is_estimate = 1")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

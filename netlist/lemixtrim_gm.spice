@@ -1,0 +1,17 @@
+.subckt lemixtrim_gm VSS GRFP GRFN NBIAS IOP ION
+
+* rf pair, gm/id near 13 at 0.4 mA, 3.2 um fingers like the bias replica
+xm1 IOP GRFP SP VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=20 ad=9.28 as=10.21 pd=69.8 ps=76.78
+xm2 ION GRFN SN VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=20 ad=9.28 as=10.21 pd=69.8 ps=76.78
+
+* degeneration, about 85 ohm in four 3 um segments, gm x rdeg/2 near 0.26
+xrdeg1 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
+xrdeg2 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
+xrdeg3 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
+xrdeg4 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
+
+* split tails, 40 fingers of the reference diode each
+xm3 SP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.5 nf=40 ad=9.86 as=10.35 pd=79.6 ps=83.58
+xm4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.5 nf=40 ad=9.86 as=10.35 pd=79.6 ps=83.58
+
+.ends lemixtrim_gm
