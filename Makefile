@@ -5,7 +5,7 @@ TEMP ?=
 SEED ?= 1
 PYTHON ?= python3
 
-.PHONY: sim trim trim-all drift noise test signoff check pending
+.PHONY: sim trim trim-all drift noise crossings dac test signoff check pending
 
 sim:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
@@ -21,6 +21,12 @@ trim-all:
 drift noise:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make $@: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
+
+dac:
+	ngspice -b bench/dac.sp
+
+crossings:
+	signoff run crossings/lemixtrim_crossings.toml --out build/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

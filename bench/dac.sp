@@ -27,25 +27,9 @@ foreach run tt ss ff 1 2 3 4 5 6 7 8
   end
   let pass = pass + 1
 
-  * 64 codes
-  setplot const
-  let vdiff = vector(64)
-  let itotal = vector(64)
-  let code = 0
-  while code < 64
-    let rest = code
-    foreach bit 0 1 2 3 4 5
-      let level = supply * (rest - 2 * floor(rest / 2))
-      alter vtrim$bit dc = $&level
-      let rest = floor(rest / 2)
-    end
-    op
-    let vdiff[code] = v(outp) - v(outn)
-    let itotal[code] = i(vmeterp) + i(vmetern)
-    let code = code + 1
-  end
-
-  * figures
+  dc vcode 0 63 1
+  let vdiff = v(outp) - v(outn)
+  let itotal = i(vmeterp) + i(vmetern)
   let steps = vdiff[0,62] - vdiff[1,63]
   let range_mv = 1000 * (vdiff[0] - vdiff[63])
   let lsb_mv = range_mv / 63
@@ -55,8 +39,13 @@ foreach run tt ss ff 1 2 3 4 5 6 7 8
   let monotonic = vecmin(steps) gt 0
   let total_ua = 1e6 * mean(itotal)
   let total_spread_na = 1e9 * (vecmax(itotal) - vecmin(itotal))
-  let out_cm = (v(outp) + v(outn)) / 2
+
+  * bit 5 into the lower output
+  alter vcode dc = 63
+  op
+  let out_low = v(outp)
   let tail5_margin_mv = 1000 * (@m.xdac.xtail5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail5.msky130_fd_pr__nfet_01v8[vdsat])
+  let switch5_margin_mv = 1000 * (@m.xdac.xsteerp5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xsteerp5.msky130_fd_pr__nfet_01v8[vdsat])
 
   echo dac_lsb_mv$suffix = $&lsb_mv
   echo dac_dnl_max_lsb$suffix = $&dnl_max
@@ -65,8 +54,9 @@ foreach run tt ss ff 1 2 3 4 5 6 7 8
   echo dac_total_ua$suffix = $&total_ua
   echo dac_total_spread_na$suffix = $&total_spread_na
   echo dac_monotonic$suffix = $&monotonic
-  echo dac_out_cm_v$suffix = $&out_cm
+  echo dac_outp_low_v$suffix = $&out_low
   echo dac_tail5_margin_mv$suffix = $&tail5_margin_mv
+  echo dac_switch5_margin_mv$suffix = $&switch5_margin_mv
 
   if pass gt 3
     if abs(dnl_carry) gt carry_worst

@@ -1,7 +1,6 @@
 .include ../netlist/lemixtrim_dac.spice
 
 vsupply vdd 0 {vdd}
-.csparam supply = {vdd}
 
 * bias block copy, 22 unit fingers at 10 uA
 iref vdd ndac 10u
@@ -20,13 +19,14 @@ vmeterp outp outp_dac 0
 vmetern outn outn_dac 0
 xdac vdd 0 ndac trim5 trim4 trim3 trim2 trim1 trim0 outp_dac outn_dac lemixtrim_dac
 
-* trim pins through 1 kohm, levels set by the sweep
-vtrim5 trim5_s 0 0
-vtrim4 trim4_s 0 0
-vtrim3 trim3_s 0 0
-vtrim2 trim2_s 0 0
-vtrim1 trim1_s 0 0
-vtrim0 trim0_s 0 0
+* trim pins through 1 kohm, bits decoded from the code ramp
+vcode code 0 0
+btrim5 trim5_s 0 v = vdd * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+btrim4 trim4_s 0 v = vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+btrim3 trim3_s 0 v = vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+btrim2 trim2_s 0 v = vdd * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+btrim1 trim1_s 0 v = vdd * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+btrim0 trim0_s 0 v = vdd * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 rtrim5 trim5_s trim5 1k
 rtrim4 trim4_s trim4 1k
 rtrim3 trim3_s trim3 1k

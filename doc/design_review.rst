@@ -29,9 +29,8 @@ whose run is not built yet says so.
      - high
      - The gain fault is planted in the bias block, which stays schematic, as a tail reference
        diode sized like a tail (ratio 1 instead of 40).
-     - The ``tail_reference_ratio`` fault against spec:conversion_gain_typ. The faulted gain was
-       recorded once at tt as -30.7 dB (``signoff sim signoff/lemixtrim.toml mixer --corner tt``
-       on a patched copy).
+     - The ``tail_reference_ratio`` fault against spec:conversion_gain_typ. Its faulted gain was
+       recorded once, -30.3 dB at tt, by the faults check of ``signoff run signoff/lemixtrim.toml``.
    * - 3
      - The search compared its final code with code + 1 even at code 63, which is no 6-bit code,
        so a crossed DAC or an offset beyond the range crashed the search or wrapped to code 0.

@@ -136,6 +136,8 @@ def run(header, netlist, folder, top=TOP, fixture=FIXTURE, drift=False, margins=
         figures["offset_worst_abs_mv"] = max(abs(offset) for offset in offsets)
         for name in margins:
             figures[f"{name}_min_v"] = lowest[name]
+        if margins:
+            figures["margin_min_v"] = min(lowest.values())
         return figures
 
 

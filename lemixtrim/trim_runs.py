@@ -70,12 +70,12 @@ def simulate(samples, out):
 
 
 def sample_log(out, seed):
-    return out / "spec" / "trim" / f"tt_sample_{seed}" / "command.log"
+    return ROOT / out / "spec" / "trim" / f"tt_sample_{seed}" / "command.log"
 
 
 def one(seed):
     # signoff draws sample n with seed n, so the same draw needs samples 1..n
-    out = ROOT / "build" / f"trim-seed{seed}"
+    out = Path("build") / f"trim-seed{seed}"
     simulate(max(seed, 2), out)
     values = read_sample(sample_log(out, seed))
     print(f"sample = {seed}")
@@ -85,7 +85,7 @@ def one(seed):
 
 
 def every(results):
-    out = ROOT / "build" / "trim-all"
+    out = Path("build") / "trim-all"
     command = simulate(SAMPLES, out)
     samples = {seed: read_sample(sample_log(out, seed)) for seed in range(1, SAMPLES + 1)}
     figures = summary(samples)

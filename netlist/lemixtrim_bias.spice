@@ -1,19 +1,19 @@
 .subckt lemixtrim_bias VDD VSS IREF RFP RFN LOP LON GRFP GRFN GLOP GLON NBIAS NDAC
 
-* tail reference, one 1.7 um finger against 40 in each tail
-xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* tail reference, one 7 um finger against 40 in each tail, widest width bin
+xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * nbias filter, corner near 20 MHz
 xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* 20 uA into the pmos mirror
-xmn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
+* 20 uA into the pmos mirror, two reference fingers
+xmn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* replica stack, wide pmos for 0.15 V of drain room at 1.62 V
+* replica stack near 20 uA, the pmos keeps only 0.15 to 0.2 V of drain room at 1.62 V
 xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=43.5
+xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=38
 xmrep VCMRF VCMRF VT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrtail VT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34
 

@@ -10,8 +10,8 @@ xrdeg2 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
 xrdeg3 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
 xrdeg4 SP SN VSS sky130_fd_pr__res_high_po w=3 l=1.9
 
-* split tails, 40 fingers of the reference diode each
-xm3 SP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.5 nf=40 ad=9.86 as=10.35 pd=79.6 ps=83.58
-xm4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.5 nf=40 ad=9.86 as=10.35 pd=79.6 ps=83.58
+* split tails, 40 fingers of the reference diode each, l=2 for low gm and noise
+xm3 SP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+xm4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
 
 .ends lemixtrim_gm

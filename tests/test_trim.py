@@ -106,11 +106,16 @@ def test_crossed_dac_shows_a_large_residual(tmp_path):
 
 # drift on the stand-in
 
-def test_drift_holds_the_code_over_supply_and_temperature(tmp_path):
-    result = run_command(tmp_path, write_header(tmp_path, 10.2), "--drift")
+# the stand-in has none of the macro's devices, so the margin probes are left out here and
+# tried on their own in the next test
 
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+def test_drift_holds_the_code_over_supply_and_temperature(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "MARGINS", {})
+    monkeypatch.setattr(trim, "SAVES", [])
+    environ = dict(SIGNOFF_HEADER=str(write_header(tmp_path, 10.2)), SIGNOFF_NETLIST=str(LEAF),
+                   SIGNOFF_DIR=str(tmp_path / "run"))
+    assert trim.main(["--top", str(TOP), "--drift"], environ) == 0
+    values = figures(capsys.readouterr().out)
     assert list(values) == [
         "code", "offset_before_mv", "offset_after_mv",
         "offset_1v62_m40_mv", "offset_1v62_85_mv", "offset_1v98_m40_mv", "offset_1v98_85_mv",
@@ -134,6 +139,15 @@ def test_drift_reports_the_lowest_margin(tmp_path):
     # 400 uA bias and 21 units of dac in 1 kohm at 1.62 V, less the lo ripple
     assert 1.62 - 0.421 - 0.015 < values["outp_headroom_min_v"] < 1.62 - 0.421 - 0.002
     assert values["trim5_level_min_v"] == pytest.approx(1.62, abs=1e-6)
+    assert values["margin_min_v"] == values["outp_headroom_min_v"]
+
+
+def test_lowest_margin_in_either_order(tmp_path):
+    header = write_header(tmp_path, 10.2)
+    margins = {"trim5_level": "v(trim5)", "outp_headroom": "v(outp)"}
+    values = trim.run(header, LEAF, tmp_path, top=TOP, drift=True, margins=margins)
+    assert values["margin_min_v"] == values["outp_headroom_min_v"]
+    assert values["margin_min_v"] < values["trim5_level_min_v"]
 
 
 def test_margin_on_a_missing_node_fails(tmp_path):
