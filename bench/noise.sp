@@ -79,9 +79,8 @@ let gain_held = abs(v(outp) - v(outn))
 let k_gate_if = abs(v(grfp_a) - v(grfn_a))
 print gain_held k_gate_if > noise_if.txt
 
-* output noise at 10 MHz, copy a
-noise v(outp, outn) vin lin 1 10meg 10meg
-let onoise_v2hz = onoise_spectrum^2
-print onoise_v2hz > noise_out.txt
+* output noise at 10 MHz, copy a, with every contribution by name
+noise v(outp, outn) vin lin 1 10meg 10meg 1
+print all > noise_parts.txt
 .endc
 .end

@@ -62,7 +62,9 @@ whose run is not built yet says so.
      - The noise bench holds the quad gates at VCMLO plus and minus 0.3 V through resistors,
        drives the gm gates through 50 ohm, takes the input network's loss from an AC run at
        2.41 GHz, adds the switching-pair noise and the DSB folding, and prints an estimate.
-     - The noise bench (stretch row noise_figure). The model's noise estimate is not built.
+     - The noise bench (stretch row noise_figure), which also leaves out the transconductor's
+       flicker that the quad moves to the LO and prints the held figure beside the estimate. The
+       model's noise estimate is not built.
    * - 7
      - The IIP2 row has no samples, so a model on nominal devices gives an infinite IIP2, and a
        division by zero could void the shared model run and its gain row.

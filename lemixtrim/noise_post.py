@@ -12,10 +12,13 @@ FILES = {
     "noise_op.txt": ("vcmrf", "vcmlo", "load_drop_v", "core_current_a"),
     "noise_rf.txt": ("k_gate_rf",),
     "noise_if.txt": ("gain_held", "k_gate_if"),
-    "noise_out.txt": ("onoise_v2hz",),
+    "noise_parts.txt": ("onoise_spectrum",),
 }
 
-LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+# flicker of the transconductor, whose output current the quad commutates
+COMMUTATED_FLICKER = re.compile(r"^onoise\.m\.xcore_a\.xgm\.\S+\.1overf$")
+
+LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class NoiseError(Exception):
@@ -46,19 +49,31 @@ def read_values(path, names):
     return values
 
 
+def commutated_flicker(values):
+    """Output noise power of the transconductor's flicker in the held run, in V^2/Hz."""
+    names = [name for name in values if COMMUTATED_FLICKER.match(name)]
+    if not names:
+        raise NoiseError("no flicker term of the transconductor among the noise contributions")
+    return sum(values[name] ** 2 for name in names)
+
+
 def estimate(values, temp_c):
     """DSB noise figure of the switching mixer from a held-quad .noise run."""
     kt = BOLTZMANN * (temp_c + 273.15)
-    for name in ("gain_held", "k_gate_if", "k_gate_rf", "onoise_v2hz", "core_current_a", "load_drop_v"):
+    for name in ("gain_held", "k_gate_if", "k_gate_rf", "onoise_spectrum", "core_current_a",
+                 "load_drop_v"):
         if values[name] <= 0:
             raise NoiseError(f"{name} must be positive, got {values[name]}")
 
     # held gain from the gm gates, and the source noise it carries
     gain_gate = values["gain_held"] / values["k_gate_if"]
+    output = values["onoise_spectrum"] ** 2
     source_held = values["gain_held"] ** 2 * 4 * kt * SOURCE_OHMS
-    device = values["onoise_v2hz"] - source_held
+    flicker = commutated_flicker(values)
+    held_device = output - source_held
+    device = held_device - flicker
     if device < 0:
-        raise NoiseError("output noise is below the source's own share")
+        raise NoiseError("output noise is below the source's and the transconductor flicker's share")
 
     # both sidebands of the source reach the output through the commutation
     source_mixed = 2 * (2 / math.pi) ** 2 * (gain_gate * values["k_gate_rf"]) ** 2 * 4 * kt * SOURCE_OHMS
@@ -68,9 +83,11 @@ def estimate(values, temp_c):
     load_ohms = values["load_drop_v"] / pair_current
     switches = 2 * 16 * kt * GAMMA * pair_current / (math.pi * LO_PEAK_DIFFERENTIAL_V) * load_ohms ** 2
 
+    # the quad moves the transconductor's flicker to the lo, so only the held figure keeps it
     total = source_mixed + device + switches
     return {
         "nf_dsb_db": 10 * math.log10(total / source_mixed),
+        "nf_dsb_held_db": 10 * math.log10((total + flicker) / source_mixed),
         "noise_device_share": device / total,
         "noise_switch_share": switches / total,
         "noise_source_share": source_mixed / total,

@@ -5,9 +5,12 @@ import pytest
 from lemixtrim import noise_post
 
 KT_300 = noise_post.BOLTZMANN * 300.0
+FLICKER_M1 = "onoise.m.xcore_a.xgm.xm1.msky130_fd_pr__nfet_01v8.1overf"
+FLICKER_M2 = "onoise.m.xcore_a.xgm.xm2.msky130_fd_pr__nfet_01v8.1overf"
+FLICKER_DAC = "onoise.m.xdac_a.xtail5.msky130_fd_pr__nfet_01v8.1overf"
 
 
-def held_run(**changes):
+def held_run(output_v2hz, flicker=(0.0, 0.0), dac_flicker=0.0, **changes):
     values = {
         "vcmrf": 0.97,
         "vcmlo": 1.30,
@@ -16,7 +19,10 @@ def held_run(**changes):
         "k_gate_rf": 1.0,
         "gain_held": 4.0,
         "k_gate_if": 1.0,
-        "onoise_v2hz": 0.0,
+        "onoise_spectrum": math.sqrt(output_v2hz),
+        FLICKER_M1: flicker[0],
+        FLICKER_M2: flicker[1],
+        FLICKER_DAC: dac_flicker,
     }
     values.update(changes)
     return values
@@ -24,74 +30,81 @@ def held_run(**changes):
 
 def write_run(folder, values):
     for name, wanted in noise_post.FILES.items():
-        (folder / name).write_text("".join(f"{key} = {values[key]:.10e}\n" for key in wanted))
+        keys = wanted if name != "noise_parts.txt" else [
+            key for key in values if key.startswith("onoise")]
+        (folder / name).write_text("".join(f"{key} = {values[key]:.10e}\n" for key in keys))
 
 
-# a noiseless circuit: only the source and the switching pairs remain
-
-def expected_nf(values, device):
+def closed_form(device, gain=4.0, current=8.0e-4, drop=0.44, k_rf=1.0):
     kt = KT_300
-    source_held = values["gain_held"] ** 2 * 4 * kt * 100
-    source_mixed = 2 * (2 / math.pi) ** 2 * values["gain_held"] ** 2 * 4 * kt * 100
-    current = values["core_current_a"] / 2
-    load = values["load_drop_v"] / current
-    switches = 2 * 16 * kt * current / (math.pi * 0.6) * load ** 2
+    source_held = gain ** 2 * 4 * kt * 100
+    source_mixed = 2 * (2 / math.pi) ** 2 * (gain * k_rf) ** 2 * 4 * kt * 100
+    pair = current / 2
+    switches = 2 * 16 * kt * pair / (math.pi * 0.6) * (drop / pair) ** 2
     return source_held, 10 * math.log10((source_mixed + device + switches) / source_mixed)
 
 
 def test_known_answer():
-    values = held_run()
-    source_held, _ = expected_nf(values, 0.0)
-    device = 1.0e-15
-    values["onoise_v2hz"] = source_held + device
-    _, nf = expected_nf(values, device)
+    source_held, nf = closed_form(1.0e-16)
+    values = held_run(source_held + 1.0e-16, flicker=(1e-9, 1e-9))
     figures = noise_post.estimate(values, 300.0 - 273.15)
-    assert figures["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
-    assert 15 < figures["nf_dsb_db"] < 20
+    assert figures["nf_dsb_db"] == pytest.approx(closed_form(1.0e-16 - 2e-18)[1], abs=1e-6)
+    assert figures["nf_dsb_db"] == pytest.approx(nf, abs=0.1)
 
 
-def test_source_alone_sets_the_floor():
-    # with only the source and the switching pairs, the figure is the pairs' share alone
-    values = held_run()
-    source_held, nf = expected_nf(values, 0.0)
-    values["onoise_v2hz"] = source_held
-    figures = noise_post.estimate(values, 300.0 - 273.15)
-    assert figures["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
-    assert figures["nf_dsb_db"] > 0
-    assert figures["noise_device_share"] == pytest.approx(0, abs=1e-12)
+def test_transconductor_flicker_is_left_out_and_dac_flicker_kept():
+    source_held, _ = closed_form(0.0)
+    plain = noise_post.estimate(held_run(source_held + 2.0e-16), 26.85)["nf_dsb_db"]
+
+    # gm-pair flicker in the held run leaves the figure where it was
+    gm = held_run(source_held + 2.0e-16 + 2 * (2.0e-8) ** 2, flicker=(2.0e-8, 2.0e-8))
+    assert noise_post.estimate(gm, 26.85)["nf_dsb_db"] == pytest.approx(plain, abs=1e-9)
+    assert noise_post.estimate(gm, 26.85)["nf_dsb_held_db"] > plain + 5
+
+    # the dac's output is not commutated, so its flicker stays in
+    dac = held_run(source_held + 2.0e-16 + (2.0e-8) ** 2, dac_flicker=2.0e-8)
+    assert noise_post.estimate(dac, 26.85)["nf_dsb_db"] > plain + 3
+
+
+def test_uneven_flicker_in_either_order():
+    source_held, _ = closed_form(0.0)
+    output = source_held + 1.0e-16 + (3.0e-8) ** 2 + (1.0e-8) ** 2
+    first = noise_post.estimate(held_run(output, flicker=(3.0e-8, 1.0e-8)), 26.85)
+    second = noise_post.estimate(held_run(output, flicker=(1.0e-8, 3.0e-8)), 26.85)
+    assert first["nf_dsb_db"] == pytest.approx(second["nf_dsb_db"], abs=1e-12)
+    assert first["nf_dsb_db"] == pytest.approx(closed_form(1.0e-16)[1], abs=1e-6)
 
 
 def test_doubled_device_noise_moves_the_figure():
-    values = held_run()
-    source_held, _ = expected_nf(values, 0.0)
-    values["onoise_v2hz"] = source_held + 1.0e-15
-    once = noise_post.estimate(values, 26.85)["nf_dsb_db"]
-    values["onoise_v2hz"] = source_held + 2.0e-15
-    twice = noise_post.estimate(values, 26.85)["nf_dsb_db"]
+    source_held, _ = closed_form(0.0)
+    once = noise_post.estimate(held_run(source_held + 1.0e-15), 26.85)["nf_dsb_db"]
+    twice = noise_post.estimate(held_run(source_held + 2.0e-15), 26.85)["nf_dsb_db"]
     assert twice - once == pytest.approx(2.9, abs=0.2)
 
 
 def test_input_loss_raises_the_figure():
-    values = held_run()
-    source_held, _ = expected_nf(values, 0.0)
-    values["onoise_v2hz"] = source_held + 1.0e-15
-    lossless = noise_post.estimate(values, 26.85)["nf_dsb_db"]
-    values["k_gate_rf"] = 0.5
-    lossy = noise_post.estimate(values, 26.85)["nf_dsb_db"]
-    assert lossy > lossless + 4
+    source_held, _ = closed_form(0.0)
+    lossless = noise_post.estimate(held_run(source_held + 1.0e-15), 26.85)["nf_dsb_db"]
+    lossy = noise_post.estimate(held_run(source_held + 1.0e-15, k_gate_rf=0.5), 26.85)["nf_dsb_db"]
+    assert lossy - lossless == pytest.approx(6.0, abs=0.7)
 
 
 def test_noise_below_the_source_share_fails():
-    values = held_run(onoise_v2hz=1e-20)
     with pytest.raises(noise_post.NoiseError, match="below the source"):
+        noise_post.estimate(held_run(1e-20), 27)
+
+
+def test_no_transconductor_flicker_term_fails():
+    source_held, _ = closed_form(0.0)
+    values = held_run(source_held + 1e-16)
+    del values[FLICKER_M1], values[FLICKER_M2]
+    with pytest.raises(noise_post.NoiseError, match="no flicker term"):
         noise_post.estimate(values, 27)
 
 
 def test_run_folder_end_to_end(tmp_path, capsys):
-    values = held_run()
-    source_held, _ = expected_nf(values, 0.0)
-    values["onoise_v2hz"] = source_held + 1.0e-15
-    write_run(tmp_path, values)
+    source_held, _ = closed_form(0.0)
+    write_run(tmp_path, held_run(source_held + 1.0e-15, flicker=(1e-9, 1e-9)))
     assert noise_post.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "nf_dsb_db = " in out
@@ -100,16 +113,15 @@ def test_run_folder_end_to_end(tmp_path, capsys):
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "absent"])
 def test_bad_records_fail(tmp_path, capsys, damage):
-    values = held_run(onoise_v2hz=1e-15)
-    write_run(tmp_path, values)
-    target = tmp_path / "noise_out.txt"
+    write_run(tmp_path, held_run(1e-15, flicker=(1e-9, 1e-9)))
+    target = tmp_path / "noise_parts.txt"
     if damage == "missing":
         target.unlink()
     elif damage == "garbled":
-        target.write_text("onoise_v2hz = 1.0e-15 V^2/Hz\n")
+        target.write_text("onoise_spectrum = 1.0e-8 V/sqrt(Hz) extra\n")
     elif damage == "nan":
-        target.write_text("onoise_v2hz = nan\n")
+        target.write_text(f"onoise_spectrum = nan\n{FLICKER_M1} = 1e-9\n")
     else:
-        target.write_text("other = 1.0\n")
+        target.write_text(f"{FLICKER_M1} = 1e-9\n")
     assert noise_post.main([str(tmp_path)]) == 1
     assert "noise_post: error" in capsys.readouterr().err

@@ -43,7 +43,7 @@ high resistors and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
 | Supply power | at most 3 mW (tt) | 1.55 mW | 1.39 mW | 1.70 mW | met, schematic |
 | Trimmed offset, 30 samples | within 2 mV | 0.46 mV worst | | | met, schematic |
 | Trimmed drift over supply and temperature, 10 samples a corner | within 8 mV | 0.68 mV | 0.70 mV | 0.57 mV | met, schematic |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch) | 17.1 dB | 17.8 dB | 16.8 dB | unmet, on signoff/pending |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch) | 11.3 dB | 10.9 dB | 11.6 dB | met, schematic, estimate |
 | Model gain agreement | within 1 dB | | | | model not built, on signoff/pending |
 | IIP2 after trim, model | at least +40 dBm (stretch) | | | | model not built, on signoff/pending |
 
@@ -53,6 +53,13 @@ results/trim_all.csv). The smallest saturation margins (Vds - Vdsat over the LO 
 mixer bench are 0.109 V (tail, ff), 0.277 V (gm pair, ss) and 0.207 V (quad, ss). Over the drift
 points they are 0.072 V (tail, ff), 0.267 V (gm pair, ff) and 0.118 V (quad, ss). The corner
 crossings that the ranges allow are recorded in doc/crossings.md.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The noise bench runs .noise at 10 MHz with the quad held at VCMLO plus
+and minus 0.3 V and the gm gates driven through 50 ohm, takes the loss of the input network from
+an AC run at 2.41 GHz, adds the switching pairs' noise (16kT gamma I/(pi A) per pair) and both
+sidebands of the source, and leaves out the transconductor's flicker, which the quad moves to the
+LO. With that flicker kept, as the held run sees it, the figure would be 16.8 to 17.8 dB.
 
 ## Operating point
 

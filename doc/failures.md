@@ -44,10 +44,15 @@ saw about 3.7 mV per code, so the trimmed offset could reach 1.85 mV against the
 NDAC diode is now 22 fingers of the DAC's own 7 um by 4 um unit at 10 uA, and a 30-sample
 trim at tt left at most 0.46 mV (`signoff run signoff/lemixtrim.toml`).
 
-## Noise figure estimate above the stretch limit
+## Noise estimate counted the transconductor's flicker
 
-The held-quad estimate of the noise bench gives 16.8 to 17.8 dB against the 14 dB stretch limit
-(`signoff run signoff/lemixtrim.toml`). Over 90 % of the output noise comes from the devices in
-the held run (gm pair, tails, DAC and bias), not from the switching pairs. Part of this is the gm
-pair's flicker noise at 10 MHz, which the switching mixer moves to the LO and which the held run
-counts in full. It is open on signoff/pending.
+The first noise estimate gave 16.8 to 17.8 dB against the 14 dB stretch limit
+(`signoff run signoff/lemixtrim.toml`). The contributions of the held-quad run at 10 MHz showed
+that the gm pair's flicker noise was the largest term, about 22 nV/sqrt(Hz) at the output from
+each device against 8.5 nV/sqrt(Hz) of its channel thermal noise. In the running mixer the quad
+multiplies the transconductor's output current by the LO, so that flicker lands near the LO and
+not at the IF. The held run cannot commutate, so it counted it in full. The estimate now leaves
+out the flicker terms of the transconductor's devices and keeps every other contribution,
+including the DAC's and the loads', which reach the output without commutation. It also prints
+the held figure, with the flicker, as nf_dsb_held_db. The estimate is 10.9 to 11.6 dB over the
+three corners (`signoff sim signoff/lemixtrim.toml noise --corner tt`, then ss and ff).
