@@ -33,7 +33,7 @@ test:
 
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "== signoff run $$config"; signoff run $$config; done
+		echo "== signoff run -v $$config"; signoff run -v $$config; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -1,10 +1,11 @@
 .subckt lemixtrim_dac VDD VSS NDAC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN
 
-* sinks, one 7 um by 4 um finger per 0.45 uA unit
+* sinks, one 7 um by 4 um finger per 0.45 uA unit, sized for about 0.12 lsb rms at the
+* midscale carry
 * keep every finger at 7 um: without ngbehavior=hsa ngspice bins a fingered device on its
 * total width, and only fingers in the widest bin model the same way in both modes
 
-* 32 units, near 0.9 % unit sigma at this area
+* 32 units
 xtail5 tail5 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=4 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
 * 16 units
 xtail4 tail4 NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22

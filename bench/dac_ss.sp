@@ -1,0 +1,7 @@
+lemixtrim_dac code sweep, slow cold low supply
+.param vdd=1.62 icore=470u
+.csparam corner=1 samples=0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.include dac_body.spice
+.end

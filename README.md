@@ -44,6 +44,8 @@ high resistors and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
 | Trimmed offset, 30 samples | within 2 mV | 0.46 mV worst | | | met, schematic |
 | Trimmed drift over supply and temperature, 10 samples a corner | within 8 mV | 0.68 mV | 0.70 mV | 0.57 mV | met, schematic |
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch) | 11.3 dB | 10.9 dB | 11.6 dB | met, schematic, estimate |
+| Smallest saturation margin over the LO cycle (project row) | at least 50 mV | 155 mV | 164 mV | 109 mV | met, schematic |
+| Smallest saturation margin at the drift points, 10 samples (project row) | at least 50 mV | 109 mV | 118 mV | 72 mV | met, schematic |
 | Model gain agreement | within 1 dB | | | | model not built, on signoff/pending |
 | IIP2 after trim, model | at least +40 dBm (stretch) | | | | model not built, on signoff/pending |
 
@@ -111,15 +113,19 @@ Each block is one hand-written SPICE subcircuit under netlist/.
 
 ## Use
 
-On a fresh machine of this project's kind (ngspice 45, the sky130A kit under $PDK_ROOT, and the
-signoff command on PATH), set up and check everything with:
+A fresh machine of this project's kind has ngspice 45, the sky130A kit under $PDK_ROOT and the
+signoff command. Two commands set up the Python packages and run the mixer, and one runs every
+check:
 
 ```
-bash .ci/run
+python3 -m pip install numpy==2.4.6 pytest==9.2.0
+make sim CORNER=ss TEMP=-40
+make check
 ```
 
-It installs the Python packages (numpy, pytest) and runs the test command, `make check`, which
-runs the tests, `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make check` is the test command. It runs the tests, `signoff run` on every configuration in
+signoff/, and prints signoff/pending. CI runs it through `bash .ci/run`, which installs what it
+uses first.
 
 | Command | What it runs |
 |---|---|
@@ -129,7 +135,12 @@ runs the tests, `signoff run` on every configuration in signoff/, and prints sig
 | `make drift CORNER=ff` | the drift bench at one corner |
 | `make noise CORNER=tt` | the noise estimate at one corner |
 | `make crossings` | the mixer bench at the corner crossings |
+| `make dac` | the DAC block's own bench in plain ngspice, at tt, ss, ff and eight mismatch seeds |
 | `make check` | the test command |
+
+On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
+3 min 35 s, of which `make check` took 213 s (the tests 25 s, the sign-off run with its two fault
+reruns the rest).
 
 Tools: ngspice, signoff, GNU make, patch, and Python 3 with numpy and pytest. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the
