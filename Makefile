@@ -23,7 +23,9 @@ drift noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
 
 dac:
-	ngspice -b bench/dac.sp
+	@set -e; for deck in dac dac_ss dac_ff dac_mm; do \
+		ngspice -b bench/$$deck.sp > build/$$deck.log 2>&1 || { tail build/$$deck.log; exit 1; }; \
+		grep '^dac_' build/$$deck.log; done
 
 crossings:
 	signoff run crossings/lemixtrim_crossings.toml --out build/crossings

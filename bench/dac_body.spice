@@ -52,6 +52,8 @@ if samples gt 0
   let sample = 1
 end
 let carry_worst = 0
+let dnl_worst = 0
+let carry_sum = 0
 let carry_sumsq = 0
 let mismatch_monotonic = 1
 
@@ -83,6 +85,10 @@ while sample le samples
     if abs(dnl_carry) gt carry_worst
       let carry_worst = abs(dnl_carry)
     end
+    if dnl_max gt dnl_worst
+      let dnl_worst = dnl_max
+    end
+    let carry_sum = carry_sum + dnl_carry
     let carry_sumsq = carry_sumsq + dnl_carry * dnl_carry
     let mismatch_monotonic = mismatch_monotonic * monotonic
   else
@@ -112,10 +118,13 @@ while sample le samples
 end
 
 if samples gt 0
-  let carry_rms = sqrt(carry_sumsq / samples)
+  let carry_mean = carry_sum / samples
+  let carry_sigma = sqrt((carry_sumsq - samples * carry_mean * carry_mean) / (samples - 1))
   echo dac_mm_samples = $&samples
+  echo dac_mm_dnl_carry_mean_lsb = $&carry_mean
+  echo dac_mm_dnl_carry_sigma_lsb = $&carry_sigma
   echo dac_mm_dnl_carry_worst_lsb = $&carry_worst
-  echo dac_mm_dnl_carry_rms_lsb = $&carry_rms
+  echo dac_mm_dnl_max_worst_lsb = $&dnl_worst
   echo dac_mm_monotonic = $&mismatch_monotonic
 end
 .endc

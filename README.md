@@ -111,6 +111,22 @@ Each block is one hand-written SPICE subcircuit under netlist/.
 | lemixtrim_core | gm, quad and loads, with estimated wire loads (the part to be drawn) |
 | lemixtrim | core, bias and DAC, with estimated wire loads |
 
+## Trim DAC
+
+From the DAC's own bench (`make dac`), with the outputs on the mixer's loads and a stand-in for
+the core's current.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| step (mV per code) | 1.029 | 0.973 | 1.083 |
+| span, code 0 to 63 (mV) | 64.8 | 61.3 | 68.2 |
+| largest DNL (LSB) | 0.044 | 0.157 | 0.037 |
+| total current (uA) | 29.6 | 28.9 | 30.1 |
+| smallest sink margin (mV) | 837 | 577 | 1077 |
+
+Over 40 mismatch seeds at tt the DAC stays monotonic, and the carry DNL has a sigma of 0.14 LSB
+and a worst of 0.42 LSB.
+
 ## Use
 
 A fresh machine of this project's kind has ngspice 45, the sky130A kit under $PDK_ROOT and the
@@ -135,7 +151,7 @@ uses first.
 | `make drift CORNER=ff` | the drift bench at one corner |
 | `make noise CORNER=tt` | the noise estimate at one corner |
 | `make crossings` | the mixer bench at the corner crossings |
-| `make dac` | the DAC block's own bench in plain ngspice, at tt, ss, ff and eight mismatch seeds |
+| `make dac` | the DAC block's own bench in plain ngspice, at tt, ss, ff and 40 mismatch seeds |
 | `make check` | the test command |
 
 On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took

@@ -36,6 +36,16 @@ diode is now one 7 um by 2 um finger and each tail forty of them, so both sit in
 bin, as the DAC's 7 um units do. The tails then carried 0.383 to 0.386 mA at tt, ss and ff
 (operating points of the mixer bench's netlists), and the replica 19 uA at tt.
 
+## DAC carry short with equal switches
+
+With every steering switch at the minimum 0.42 um, bit 5 (14.5 uA) sat at a lower tail voltage
+than the small bits, and came out 0.26 LSB short of bits 4 to 0 at the midscale carry, in the
+DAC's own bench (`make dac`, tt). The switches of the upper three bits now widen with their
+current (3.36, 1.68 and 0.84 um), so every sink sits near the same voltage. The carry DNL is then
++0.04 LSB at tt, +0.16 LSB at ss and -0.02 LSB at ff, and 40 mismatch seeds at tt give a worst of
+0.42 LSB with every seed monotonic. Scaling every switch with its current would gain only about
+0.05 LSB more at ss, for 3.7 times the output capacitance.
+
 ## DAC step four times too large
 
 A first bias block fed the DAC gate from a placeholder diode of 22 um at L = 2 um, while the DAC
