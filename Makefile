@@ -23,7 +23,7 @@ drift noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
 
 dac:
-	@set -e; for deck in dac dac_ss dac_ff dac_mm; do \
+	@mkdir -p build; set -e; for deck in dac dac_ss dac_ff dac_mm; do \
 		ngspice -b bench/$$deck.sp > build/$$deck.log 2>&1 || { tail build/$$deck.log; exit 1; }; \
 		grep '^dac_' build/$$deck.log; done
 
