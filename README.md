@@ -155,8 +155,8 @@ uses first.
 | `make check` | the test command |
 
 On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
-3 min 35 s, of which `make check` took 213 s (the tests 25 s, the sign-off run with its two fault
-reruns the rest).
+2 min 53 s, of which `make check` took 171 s (the tests about 25 s, the sign-off run with its two
+fault reruns the rest).
 
 Tools: ngspice, signoff, GNU make, patch, and Python 3 with numpy and pytest. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the
