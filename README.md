@@ -65,7 +65,9 @@ LO. With that flicker kept, as the held run sees it, the figure would be 16.8 to
 
 ## Operating point
 
-Typical corner, from an operating point of the mixer bench's netlist at tt, midscale code.
+Typical corner, midscale code, from an ngspice `op` on the deck that
+`signoff sim signoff/lemixtrim.toml mixer --corner tt` writes, with its control block replaced
+by the operating point and prints of these nodes and devices.
 
 | Quantity | Value |
 |---|---|
