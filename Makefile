@@ -4,36 +4,55 @@ CORNER ?= tt
 TEMP ?=
 SEED ?= 1
 PYTHON ?= python3
+DEPS := build/deps.stamp
+GDS := build/lemixtrim_core.gds
 
-.PHONY: sim trim trim-all drift noise crossings dac test signoff check pending
+.PHONY: deps sim op trim trim-all drift noise crossings dac gds layout layout-png test signoff check pending
 
-sim:
+# pinned python packages, installed once for every target that runs python
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+sim: $(DEPS)
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
 	@[ -z "$(TEMP)" ] || echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "make sim: TEMP must be a number in C, not '$(TEMP)'" >&2; exit 2; }
 	signoff sim $(CONFIG) mixer --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim-$(CORNER)
 
-trim:
+trim: $(DEPS)
 	$(PYTHON) -m lemixtrim.trim_runs one --seed '$(SEED)'
 
-trim-all:
+trim-all: $(DEPS)
 	$(PYTHON) -m lemixtrim.trim_runs all
 
-drift noise:
+drift noise op: $(DEPS)
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make $@: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
 
-dac:
-	@mkdir -p build; set -e; for deck in dac dac_ss dac_ff dac_mm; do \
-		ngspice -b bench/$$deck.sp > build/$$deck.log 2>&1 || { tail build/$$deck.log; exit 1; }; \
-		grep '^dac_' build/$$deck.log; done
+dac: $(DEPS)
+	@set -e; for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) dac --corner $$corner --out build/dac-$$corner | grep '^dac'; done
+	signoff sim $(CONFIG) dac --corner tt --samples 40 --out build/dac-mismatch | grep '^dac tt mismatch'
 
-crossings:
+crossings: $(DEPS)
 	signoff run crossings/lemixtrim_crossings.toml --out build/crossings
 
-test:
+gds: $(DEPS)
+	$(PYTHON) layout/core.py $(GDS)
+
+layout: gds
+	signoff run signoff/core.toml
+
+layout-png: gds
+	$(PYTHON) layout/picture.py $(GDS) doc/layout.png
+
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run -v $$config"; signoff run -v $$config; done
 

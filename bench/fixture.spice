@@ -12,21 +12,12 @@ vlon lon_s 0 dc 0 sin(0 {-lo_amp} {flo})
 rlop lop_s lop 50
 rlon lon_s lon 50
 
-* rf tones at lo + 10, 30, 70, 150, 310, 630 MHz, 50 ohm per side
-vrfp1 rfp_1 0 dc 0 sin(0 {rf_amp/2} {flo+10meg})
-vrfp2 rfp_2 rfp_1 dc 0 sin(0 {rf_amp/2} {flo+30meg})
-vrfp3 rfp_3 rfp_2 dc 0 sin(0 {rf_amp/2} {flo+70meg})
-vrfp4 rfp_4 rfp_3 dc 0 sin(0 {rf_amp/2} {flo+150meg})
-vrfp5 rfp_5 rfp_4 dc 0 sin(0 {rf_amp/2} {flo+310meg})
-vrfp6 rfp_6 rfp_5 dc 0 sin(0 {rf_amp/2} {flo+630meg})
-rrfp rfp_6 rfp 50
-vrfn1 rfn_1 0 dc 0 sin(0 {-rf_amp/2} {flo+10meg})
-vrfn2 rfn_2 rfn_1 dc 0 sin(0 {-rf_amp/2} {flo+30meg})
-vrfn3 rfn_3 rfn_2 dc 0 sin(0 {-rf_amp/2} {flo+70meg})
-vrfn4 rfn_4 rfn_3 dc 0 sin(0 {-rf_amp/2} {flo+150meg})
-vrfn5 rfn_5 rfn_4 dc 0 sin(0 {-rf_amp/2} {flo+310meg})
-vrfn6 rfn_6 rfn_5 dc 0 sin(0 {-rf_amp/2} {flo+630meg})
-rrfn rfn_6 rfn 50
+* rf tones, 50 ohm per side
+.include tones.spice
+xtonesp rfp_s 0 rf_tones sign=1
+xtonesn rfn_s 0 rf_tones sign=-1
+rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
 
 * trim pins, static levels through 1 kohm
 vtrim5 trim5_s 0 {bit5*vdd}

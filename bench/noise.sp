@@ -73,14 +73,22 @@ ac lin 1 2.41g 2.41g
 let k_gate_rf = abs(v(grfp_b) - v(grfn_b))
 print k_gate_rf > noise_rf.txt
 
-* held-quad gain at 10 MHz, copy a
+* held-quad gain at the if and at 100 MHz, copy a
 ac lin 1 10meg 10meg
 let gain_held = abs(v(outp) - v(outn))
 let k_gate_if = abs(v(grfp_a) - v(grfn_a))
 print gain_held k_gate_if > noise_if.txt
+ac lin 1 100meg 100meg
+let gain_held_high = abs(v(outp) - v(outn))
+print gain_held_high > noise_high.txt
 
-* output noise at 10 MHz, copy a, with every contribution by name
-noise v(outp, outn) vin lin 1 10meg 10meg 1
-print all > noise_parts.txt
+* total output noise at both frequencies, copy a; flicker and white are split from these
+* two, because extraction renames the devices behind each contribution
+noise v(outp, outn) vin lin 1 10meg 10meg
+let onoise_if = onoise_spectrum
+print onoise_if > noise_out.txt
+noise v(outp, outn) vin lin 1 100meg 100meg
+let onoise_high = onoise_spectrum
+print onoise_high > noise_out_high.txt
 .endc
 .end

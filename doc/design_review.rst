@@ -45,9 +45,11 @@ whose run is not built yet says so.
      - medium
      - The headroom table covers both temperatures at 1.62 V and ff at 85 C. The replica stack
        sets VCMRF and VCMLO.
-     - The mixer bench prints the smallest saturation margin of the tail, gm and quad devices
-       over the LO cycle at every corner, and the drift bench prints them at each supply and
-       temperature point. The crossings run is not done yet and is listed on signoff/pending.
+     - The op bench prints the smallest saturation margin of the tail, gm and quad devices over
+       the LO cycle at every corner (row saturation_margin), and the drift bench prints them at
+       each supply and temperature point (row drift_saturation_margin), both on the extracted
+       core. ``make crossings`` ran the mixer, op and DAC benches at the eight crossings, recorded
+       in doc/crossings.md.
    * - 5
      - The gain is set by gm and the load, not by the load over the degeneration. A single
        170 ohm res_high_po is impossible below about 5.7 um width because of its head.
@@ -62,9 +64,9 @@ whose run is not built yet says so.
      - The noise bench holds the quad gates at VCMLO plus and minus 0.3 V through resistors,
        drives the gm gates through 50 ohm, takes the input network's loss from an AC run at
        2.41 GHz, adds the switching-pair noise and the DSB folding, and prints an estimate.
-     - The noise bench (stretch row noise_figure), which also leaves out the transconductor's
-       flicker that the quad moves to the LO and prints the held figure beside the estimate. The
-       model's noise estimate is not built.
+     - The noise bench (stretch row noise_figure), which leaves out the flicker noise that it
+       separates by total output noise at two frequencies, and prints the held figure with it
+       beside the estimate. The model's noise estimate is not built.
    * - 7
      - The IIP2 row has no samples, so a model on nominal devices gives an infinite IIP2, and a
        division by zero could void the shared model run and its gain row.
@@ -77,3 +79,42 @@ whose run is not built yet says so.
      - low
      - The faults are counted in the estimate.
      - The CI run's own time, printed by ``.ci/run`` and recorded in the README.
+   * - 9
+     - The layout fault rebuilt by ``make layout`` fails its own build, which counts as no catch,
+       and kind models has no lvs check for it.
+     - high
+     - ``make gds`` runs the gdstk script alone and is the fault's build. The fault sits in
+       signoff/core.toml, of kind analog.
+     - The ``riser_on_wrong_bar`` fault of signoff/core.toml, caught by lvs.
+   * - 10
+     - Probes by device name, or by a node path through a child of the core, are not found in
+       the extracted core, and one unknown vector voids the whole mixer run.
+     - high
+     - SP and SN are ports of lemixtrim_gm, so every node that a bench probes inside the core is
+       a net of lemixtrim_core. The mixer deck keeps only node probes. The margins moved to the
+       op command bench, which finds the core's MOSFETs in the netlist that signoff hands it.
+     - ``signoff sim signoff/lemixtrim.toml BENCH --corner tt``, with the layout key and with
+       ``--schematic``, printed every figure of the mixer, op, trim, drift, noise and DAC benches.
+   * - 11
+     - A schematic configuration for the margin rows would simulate the core with neither its
+       wire loads nor its extraction.
+     - medium
+     - No schematic configuration. The margins are judged on the extracted core.
+     - Rows saturation_margin and drift_saturation_margin of signoff/lemixtrim.toml, on the
+       extracted core.
+   * - 12
+     - The CI time after extraction was a paper figure.
+     - low
+     - One extracted trim run was timed, and the CI time recorded again.
+     - One trim sample took 21 s on the extracted core against 6.6 s on the schematic
+       (``signoff sim signoff/lemixtrim.toml trim --corner tt --samples 0``, with and without
+       ``--schematic``). The clean-clone CI time is in the README.
+   * - 13
+     - The noise bench found the transconductor's flicker by device names, which extraction
+       changes, and the model had no noise block run.
+     - medium
+     - The noise bench separates white from flicker noise by the held core's total output noise
+       at 10 MHz and 100 MHz. The model's own noise run waits for the model.
+     - ``tests/test_noise_post.py`` (a known white and flicker split, swapped gains, noise rising
+       with frequency); the noise bench on the extracted core at tt, ss and ff. The model half is
+       not built and is listed on signoff/pending.

@@ -8,15 +8,18 @@ GAMMA = 1.0
 LO_PEAK_DIFFERENTIAL_V = 0.6
 SOURCE_OHMS = 100.0
 
+# the held run at the if and at a frequency where flicker noise has fallen tenfold
+IF_HZ = 10e6
+HIGH_HZ = 100e6
+
 FILES = {
     "noise_op.txt": ("vcmrf", "vcmlo", "load_drop_v", "core_current_a"),
     "noise_rf.txt": ("k_gate_rf",),
     "noise_if.txt": ("gain_held", "k_gate_if"),
-    "noise_parts.txt": ("onoise_spectrum",),
+    "noise_high.txt": ("gain_held_high",),
+    "noise_out.txt": ("onoise_if",),
+    "noise_out_high.txt": ("onoise_high",),
 }
-
-# flicker of the transconductor, whose output current the quad commutates
-COMMUTATED_FLICKER = re.compile(r"^onoise\.m\.xcore_a\.xgm\.\S+\.1overf$")
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -49,31 +52,41 @@ def read_values(path, names):
     return values
 
 
-def commutated_flicker(values):
-    """Output noise power of the transconductor's flicker in the held run, in V^2/Hz."""
-    names = [name for name in values if COMMUTATED_FLICKER.match(name)]
-    if not names:
-        raise NoiseError("no flicker term of the transconductor among the noise contributions")
-    return sum(values[name] ** 2 for name in names)
+def split_flicker(output_if, output_high, gain_if, gain_high, f_if=IF_HZ, f_high=HIGH_HZ):
+    """White and flicker parts of the output noise at f_if, in V^2/Hz.
+
+    The output noise is taken as |G(f)|^2 (W + F/f), where G is the held gain, which carries
+    the output pole. Two frequencies give W and F without naming any device.
+    """
+    if not 0 < f_if < f_high:
+        raise NoiseError(f"frequencies must rise: {f_if} then {f_high}")
+    high = output_high * (gain_if / gain_high) ** 2
+    white = (high * f_high - output_if * f_if) / (f_high - f_if)
+    flicker = output_if - white
+    if white <= 0:
+        raise NoiseError(f"white part of the output noise is not positive ({white:.3g} V^2/Hz)")
+    if flicker < 0:
+        raise NoiseError(f"noise rises with frequency: {output_if:.3g} at {f_if:g} Hz, "
+                         f"{high:.3g} V^2/Hz referred from {f_high:g} Hz")
+    return white, flicker
 
 
 def estimate(values, temp_c):
     """DSB noise figure of the switching mixer from a held-quad .noise run."""
     kt = BOLTZMANN * (temp_c + 273.15)
-    for name in ("gain_held", "k_gate_if", "k_gate_rf", "onoise_spectrum", "core_current_a",
-                 "load_drop_v"):
+    for name in ("gain_held", "gain_held_high", "k_gate_if", "k_gate_rf", "onoise_if",
+                 "onoise_high", "core_current_a", "load_drop_v"):
         if values[name] <= 0:
             raise NoiseError(f"{name} must be positive, got {values[name]}")
 
     # held gain from the gm gates, and the source noise it carries
     gain_gate = values["gain_held"] / values["k_gate_if"]
-    output = values["onoise_spectrum"] ** 2
+    white, flicker = split_flicker(values["onoise_if"] ** 2, values["onoise_high"] ** 2,
+                                   values["gain_held"], values["gain_held_high"])
     source_held = values["gain_held"] ** 2 * 4 * kt * SOURCE_OHMS
-    flicker = commutated_flicker(values)
-    held_device = output - source_held
-    device = held_device - flicker
+    device = white - source_held
     if device < 0:
-        raise NoiseError("output noise is below the source's and the transconductor flicker's share")
+        raise NoiseError("white output noise is below the source's share")
 
     # both sidebands of the source reach the output through the commutation
     source_mixed = 2 * (2 / math.pi) ** 2 * (gain_gate * values["k_gate_rf"]) ** 2 * 4 * kt * SOURCE_OHMS
@@ -83,7 +96,9 @@ def estimate(values, temp_c):
     load_ohms = values["load_drop_v"] / pair_current
     switches = 2 * 16 * kt * GAMMA * pair_current / (math.pi * LO_PEAK_DIFFERENTIAL_V) * load_ohms ** 2
 
-    # the quad moves the transconductor's flicker to the lo, so only the held figure keeps it
+    # the quad moves the transconductor's and the tails' flicker to the lo. the switches' own
+    # flicker at the if is not estimated, so every flicker term is left out and only the held
+    # figure keeps them
     total = source_mixed + device + switches
     return {
         "nf_dsb_db": 10 * math.log10(total / source_mixed),
@@ -91,6 +106,7 @@ def estimate(values, temp_c):
         "noise_device_share": device / total,
         "noise_switch_share": switches / total,
         "noise_source_share": source_mixed / total,
+        "noise_flicker_held_share": flicker / (white + flicker),
     }
 
 

@@ -1,15 +1,12 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from lemixtrim.probes import MARGINS, SAVES
-from lemixtrim.search import MeasurementError, trim
+from lemixtrim import margins
+from lemixtrim.command import FIXTURE, TOP, bench_main
+from lemixtrim.devices import macro_devices
+from lemixtrim.search import trim
 from lemixtrim.session import Session, SimulationError
-
-ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "netlist" / "lemixtrim.spice"
-FIXTURE = ROOT / "bench" / "fixture.spice"
 
 BITS = 6
 TRIM_VDD = 1.8
@@ -21,22 +18,25 @@ DRIFT_POINTS = ((1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85))
 TRAN = "tran 2p 20n 0 5p"
 WINDOW = "from=10n to=20n"
 
-SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-
-
 def point_name(vdd, temp):
     supply = f"{vdd:.2f}".replace(".", "v")
     sign = "m" if temp < 0 else ""
     return f"{supply}_{sign}{abs(temp):g}"
 
 
-def build_deck(header, netlist, top=TOP, fixture=FIXTURE, vdd=TRIM_VDD, bits=BITS):
-    midscale = " ".join(f"bit{k}={int(k == bits - 1)}" for k in reversed(range(bits)))
+def midscale(bits=BITS):
+    return " ".join(f"bit{k}={int(k == bits - 1)}" for k in reversed(range(bits)))
+
+
+def build_deck(header, netlist, top=TOP, fixture=FIXTURE, vdd=TRIM_VDD, bits=BITS,
+               title="lemixtrim trim", rf_amp=0):
+    """The macro in the bench fixture; vdd=None leaves the supply to the header."""
     includes = [Path(path).resolve() for path in (header, netlist, top)]
+    supply = "" if vdd is None else f"vdd={vdd:g} "
     lines = [
-        "lemixtrim trim",
+        title,
         *(f'.include "{path}"' for path in includes),
-        f".param vdd={vdd:g} rf_amp=0 lo_amp=0.3 flo=2.4g {midscale}",
+        f".param {supply}rf_amp={rf_amp:g} lo_amp=0.3 flo=2.4g {midscale(bits)}",
         f'.include "{Path(fixture).resolve()}"',
         ".end",
     ]
@@ -56,6 +56,7 @@ class Bench:
         self.vdd = vdd
 
     def measure(self, code, probes=None, point=None):
+        """Offset at a code, and each probe's min or avg over the window as <name>_<point>."""
         if self.vdd is None:
             raise SimulationError("no supply and temperature set before the measurement")
         if not 0 <= code < 1 << self.bits:
@@ -77,31 +78,26 @@ class Bench:
         ]
         names = ["offset_mv"]
 
-        # margin probes
-        for name, expression in (probes or {}).items():
+        for name, (function, expression) in (probes or {}).items():
             label = f"{name}_{point}"
             commands += [
                 f"let {label}_wave = {expression}",
-                f"meas tran {label} min {label}_wave {WINDOW}",
+                f"meas tran {label} {function} {label}_wave {WINDOW}",
             ]
             names.append(label)
 
         return self.session.run(commands, names)
 
 
-def run(header, netlist, folder, top=TOP, fixture=FIXTURE, drift=False, margins=None,
-        ngspice="ngspice", saves=None):
-    margins = MARGINS if margins is None else margins
-    saves = SAVES if saves is None and margins is MARGINS else (saves or [])
-    for name in margins:
-        if not name.isidentifier():
-            raise ValueError(f"margin name {name!r} is not usable as an ngspice vector name")
-
+def run(header, netlist, folder, top=TOP, fixture=FIXTURE, drift=False, devices=None,
+        ngspice="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stem = "drift" if drift else "trim"
     deck = folder / f"{stem}.cir"
     deck.write_text(build_deck(header, netlist, top, fixture))
+    if drift and devices is None:
+        devices = macro_devices(netlist, top)
 
     with Session(deck, ngspice, log=folder / f"{stem}.log") as session:
         bench = Bench(session)
@@ -119,67 +115,48 @@ def run(header, netlist, folder, top=TOP, fixture=FIXTURE, drift=False, margins=
             return figures
 
         # corners of supply and temperature, code held
-        if drift and saves:
-            session.run(["save all " + " ".join(saves)])
+        probes = {name: ("min", expression) for name, expression in margins.probes(devices).items()}
+        if devices:
+            feed = margins.replica(devices)
+            session.run(["save all " + " ".join(margins.saves(devices) + [feed.parameter("id")])])
+            probes["replica_ua"] = ("avg", f"abs({feed.parameter('id')}) * 1e6")
         offsets = []
         lowest = {}
+        replica_ua = []
         for vdd, temp in DRIFT_POINTS:
             point = point_name(vdd, temp)
             bench.set_point(vdd, temp)
-            values = bench.measure(result.code, margins, point)
+            values = bench.measure(result.code, probes, point)
             figures[f"offset_{point}_mv"] = values["offset_mv"]
             offsets.append(values["offset_mv"])
-            for name in margins:
+            for name in probes:
                 value = values[f"{name}_{point}"]
-                lowest[name] = min(lowest.get(name, value), value)
+                if name == "replica_ua":
+                    replica_ua.append(value)
+                else:
+                    lowest[name] = min(lowest.get(name, value), value)
 
         figures["offset_worst_abs_mv"] = max(abs(offset) for offset in offsets)
-        for name in margins:
-            figures[f"{name}_min_v"] = lowest[name]
-        if margins:
-            figures["margin_min_v"] = min(lowest.values())
+        if devices:
+            figures.update(margins.judged(devices, lowest))
+            # an unsaved device parameter reads as zero in a transient, never as an error
+            if min(replica_ua) <= 0:
+                raise SimulationError(f"replica current read as {min(replica_ua)} uA")
+            figures["replica_min_ua"] = min(replica_ua)
+            figures["replica_max_ua"] = max(replica_ua)
         return figures
-
-
-def format_figure(value):
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.6g}"
 
 
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lemixtrim.trim",
-        description="Trim the offset DAC of one mismatch sample in ngspice. "
-        "Runs under the sign-off tool, which sets "
-        + ", ".join(SIGNOFF_VARIABLES) + ".",
+        description="Trim the offset DAC of one mismatch sample in ngspice.",
     )
     parser.add_argument("--drift", action="store_true",
                         help="after the trim, hold the code and measure the offset at "
                         "1.62 and 1.98 V, -40 and 85 C")
-    parser.add_argument("--top", type=Path, default=TOP,
-                        help="top netlist of the macro (default: netlist/lemixtrim.spice)")
-    args = parser.parse_args(argv)
-    environ = os.environ if environ is None else environ
-
-    missing = [name for name in SIGNOFF_VARIABLES if not environ.get(name)]
-    if missing:
-        parser.error(f"{', '.join(missing)} not set; run this under the sign-off tool")
-    header = Path(environ["SIGNOFF_HEADER"])
-    netlist = Path(environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, args.top, FIXTURE):
-        if not path.is_file():
-            parser.error(f"no such file: {path}")
-
-    try:
-        figures = run(header, netlist, environ["SIGNOFF_DIR"], top=args.top, drift=args.drift)
-    except (SimulationError, MeasurementError) as error:
-        print(f"lemixtrim.trim: simulation failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
-    return 0
+    return bench_main(parser, lambda header, netlist, folder, args: run(
+        header, netlist, folder, top=args.top, drift=args.drift), argv, environ)
 
 
 if __name__ == "__main__":

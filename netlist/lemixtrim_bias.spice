@@ -9,11 +9,14 @@ xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 20 uA into the pmos mirror, two reference fingers
 xmn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* replica stack near 20 uA, the pmos keeps only 0.15 to 0.2 V of drain room at 1.62 V
-xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=38
+* pmos mirror at w/l 128 for about 0.1 V of vdsat, since xmp1 keeps only 0.2 V of drain room
+* at 1.62 V; l=2 holds the replica current within 5 % while that room swings by 0.35 V
+xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+
+* replica stack near 20 uA, r_lo sets vcmlo about 0.28 V above vcmrf
+xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=26
 xmrep VCMRF VCMRF VT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrtail VT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34
 
@@ -22,7 +25,7 @@ xcrf VCMRF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xclo VCMLO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * dac reference, 22 units of 7 um by 4 um at 10 uA
-xmp2 NDAC PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 NDAC PD VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 xmdac NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=154 l=4 nf=22 ad=22.33 as=24.36 pd=160.4 ps=175
 
 * rf coupling, 2 pF against about 0.1 pF of gate

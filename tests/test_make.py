@@ -15,6 +15,7 @@ def make(*arguments):
     (("sim", "CORNER=slowest"), "unknown CORNER 'slowest'"),
     (("sim", "CORNER=tt", "TEMP=hot"), "TEMP must be a number"),
     (("drift", "CORNER=sf"), "unknown CORNER 'sf'"),
+    (("op", "CORNER=hot"), "unknown CORNER 'hot'"),
     (("trim", "SEED=abc"), "SEED must be a whole number"),
     (("trim", "SEED=0"), "SEED must be a whole number"),
 ])
@@ -22,6 +23,18 @@ def test_bad_arguments_stop(arguments, message):
     result = make(*arguments)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def test_python_packages_are_pinned_and_installed_by_make():
+    pinned = (ROOT / "requirements.txt").read_text().split()
+    assert pinned and all("==" in line for line in pinned)
+    assert any(line.startswith("gdstk==") for line in pinned)
+
+    result = make("-n", "-B", "gds")
+    assert result.returncode == 0, result.stderr
+    install = result.stdout.index("pip install")
+    assert "-r requirements.txt" in result.stdout
+    assert install < result.stdout.index("layout/core.py build/lemixtrim_core.gds")
 
 
 def test_corners_come_from_the_limits():

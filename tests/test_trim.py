@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from lemixtrim import trim
+from lemixtrim.devices import Device
 from lemixtrim.session import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,12 +107,8 @@ def test_crossed_dac_shows_a_large_residual(tmp_path):
 
 # drift on the stand-in
 
-# the stand-in has none of the macro's devices, so the margin probes are left out here and
-# tried on their own in the next test
-
 def test_drift_holds_the_code_over_supply_and_temperature(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(trim, "MARGINS", {})
-    monkeypatch.setattr(trim, "SAVES", [])
+    monkeypatch.setattr(trim, "macro_devices", lambda netlist, top: [])
     environ = dict(SIGNOFF_HEADER=str(write_header(tmp_path, 10.2)), SIGNOFF_NETLIST=str(LEAF),
                    SIGNOFF_DIR=str(tmp_path / "run"))
     assert trim.main(["--top", str(TOP), "--drift"], environ) == 0
@@ -131,30 +128,56 @@ def test_drift_holds_the_code_over_supply_and_temperature(tmp_path, monkeypatch,
     assert values["offset_worst_abs_mv"] == pytest.approx(2.5503, abs=0.01)
 
 
+# the stand-in has none of the macro's devices, so these stand-ins read node voltages where
+# the macro's devices give vds, vdsat and id. vcmo sits at 0 V, so a margin is its vds node
+
+class StandinDevice(Device):
+    def parameter(self, name):
+        return self.body if name == "vdsat" else self.source
+
+
+def standin(name, group, node, model="sky130_fd_pr__nfet_01v8", drain="d"):
+    return StandinDevice(name, model, drain, "g", node, "v(vcmo)", group)
+
+
+def standin_set(tail_nodes=("v(outp)",)):
+    devices = [standin(f"tail{index}", "tail", node) for index, node in enumerate(tail_nodes)]
+    devices += [standin("gm", "gm", "v(trim5)"), standin("quad", "quad", "v(trim5)"),
+                standin("bias", "bias", "v(trim5)"),
+                standin("feed", "bias", "v(iref)", "sky130_fd_pr__pfet_01v8", "xbias.vcmlo")]
+    return devices
+
+
 def test_drift_reports_the_lowest_margin(tmp_path):
     header = write_header(tmp_path, 10.2)
-    margins = {"outp_headroom": "v(outp)", "trim5_level": "v(trim5)"}
-    values = trim.run(header, LEAF, tmp_path, top=TOP, drift=True, margins=margins)
+    values = trim.run(header, LEAF, tmp_path, top=TOP, drift=True, devices=standin_set())
 
     # 400 uA bias and 21 units of dac in 1 kohm at 1.62 V, less the lo ripple
-    assert 1.62 - 0.421 - 0.015 < values["outp_headroom_min_v"] < 1.62 - 0.421 - 0.002
-    assert values["trim5_level_min_v"] == pytest.approx(1.62, abs=1e-6)
-    assert values["margin_min_v"] == values["outp_headroom_min_v"]
+    assert 1.62 - 0.421 - 0.015 < values["margin_tail_v"] < 1.62 - 0.421 - 0.002
+    assert values["margin_gm_v"] == pytest.approx(1.62, abs=1e-6)
+    assert values["margin_min_v"] == values["margin_tail_v"]
+    assert values["bias_margin_min_v"] == pytest.approx(0.1, abs=1e-6)
+
+    # 10 uA into the stand-in's 10 kohm at iref, read as the replica's current
+    assert values["replica_min_ua"] == pytest.approx(1e5, rel=1e-3)
+    assert values["replica_max_ua"] == pytest.approx(1e5, rel=1e-3)
 
 
-def test_lowest_margin_in_either_order(tmp_path):
+@pytest.mark.parametrize("nodes", [("v(outp)", "v(trim5)"), ("v(trim5)", "v(outp)")])
+def test_lowest_margin_in_either_order(tmp_path, nodes):
     header = write_header(tmp_path, 10.2)
-    margins = {"trim5_level": "v(trim5)", "outp_headroom": "v(outp)"}
-    values = trim.run(header, LEAF, tmp_path, top=TOP, drift=True, margins=margins)
-    assert values["margin_min_v"] == values["outp_headroom_min_v"]
-    assert values["margin_min_v"] < values["trim5_level_min_v"]
+    values = trim.run(header, LEAF, tmp_path, top=TOP, drift=True, devices=standin_set(nodes))
+
+    assert values["margin_tail_v"] < 1.3
+    assert values["margin_min_v"] == values["margin_tail_v"]
 
 
 def test_margin_on_a_missing_node_fails(tmp_path):
     header = write_header(tmp_path, 10.2)
+    devices = standin_set(("v(nowhere)",))
 
     with pytest.raises(SimulationError, match="nowhere"):
-        trim.run(header, LEAF, tmp_path, top=TOP, drift=True, margins={"bad": "v(nowhere)"})
+        trim.run(header, LEAF, tmp_path, top=TOP, drift=True, devices=devices)
 
 
 def test_failed_simulation_exits_non_zero(tmp_path):

@@ -1,0 +1,47 @@
+import os
+import sys
+from pathlib import Path
+
+from lemixtrim.devices import NetlistError
+from lemixtrim.search import MeasurementError
+from lemixtrim.session import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "netlist" / "lemixtrim.spice"
+FIXTURE = ROOT / "bench" / "fixture.spice"
+SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def bench_main(parser, simulate, argv=None, environ=None):
+    """Run a command bench under signoff: simulate(header, netlist, folder, args) -> figures."""
+    parser.description += " Runs under the sign-off tool, which sets " + \
+        ", ".join(SIGNOFF_VARIABLES) + "."
+    parser.add_argument("--top", type=Path, default=TOP,
+                        help="top netlist of the macro (default: netlist/lemixtrim.spice)")
+    args = parser.parse_args(argv)
+    environ = os.environ if environ is None else environ
+
+    missing = [name for name in SIGNOFF_VARIABLES if not environ.get(name)]
+    if missing:
+        parser.error(f"{', '.join(missing)} not set; run this under the sign-off tool")
+    header = Path(environ["SIGNOFF_HEADER"])
+    netlist = Path(environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist, args.top, FIXTURE):
+        if not path.is_file():
+            parser.error(f"no such file: {path}")
+
+    try:
+        figures = simulate(header, netlist, environ["SIGNOFF_DIR"], args)
+    except (SimulationError, MeasurementError, NetlistError) as error:
+        print(f"{parser.prog}: simulation failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0

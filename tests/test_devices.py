@@ -1,0 +1,129 @@
+from pathlib import Path
+
+import pytest
+
+from lemixtrim import margins
+from lemixtrim.devices import Device, NetlistError, macro_devices, read_subcircuits
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = Path(__file__).parent / "cases" / "devices_cells.spice"
+TOP = ROOT / "netlist" / "lemixtrim.spice"
+
+
+def by_path(devices):
+    return {device.path: device for device in devices}
+
+
+# walker
+
+def test_nets_resolve_to_the_top_cell():
+    devices = by_path(macro_devices(CELLS, TOP))
+
+    tail = devices["xdut.xcore.xgm.xm3"]
+    assert (tail.drain, tail.gate, tail.source, tail.group) == ("xcore.sp", "nbias", "vss", "tail")
+    assert devices["xdut.xcore.xgm.xm1"].source == "xcore.sp"
+    assert devices["xdut.xcore.xm5"].group == "quad"
+    assert devices["xdut.xcore.xm5"].source == "xcore.iop"
+    assert devices["xdut.xbias.xmp1"].drain == "xbias.vcmlo"
+    assert devices["xdut.xbias.xmdac"].gate == "ndac"
+    assert devices["xdut.xdac.xtail0"].group == "dac"
+
+
+def test_dummies_and_resistors_are_left_out():
+    paths = set(by_path(macro_devices(CELLS, TOP)))
+
+    assert "xdut.xcore.xdummy" not in paths
+    assert "xdut.xcore.xrl" not in paths
+    assert len(paths) == 9
+
+
+def test_probe_names_follow_the_model():
+    devices = by_path(macro_devices(CELLS, TOP))
+
+    assert devices["xdut.xcore.xgm.xm1"].parameter("vds") == \
+        "@m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vds]"
+    assert devices["xdut.xbias.xmp1"].margin() == (
+        "abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds])"
+        " - abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])")
+
+
+def test_continuation_and_comment_are_read():
+    ports, instances = read_subcircuits(CELLS)["lemixtrim_core"]
+
+    assert ports[:3] == ["vdd", "vss", "grfp"]
+    assert ("xm8", ["outn", "glon", "ion", "vss"], "sky130_fd_pr__nfet_01v8") in instances
+
+
+# broken netlists
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x\nxm1 x x x x sky130_fd_pr__nfet_01v8 w=1 l=1\n", "has no .ends"),
+    (".ends a\n", ".ends with no .subckt"),
+    ("+ w=1\n", "continuation with nothing"),
+    (".subckt a x\nxbad\n.ends a\n", "unparsed instance"),
+])
+def test_broken_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "broken.spice"
+    path.write_text(text)
+
+    with pytest.raises(NetlistError, match=message):
+        read_subcircuits(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no such netlist"):
+        macro_devices(tmp_path / "absent.spice", TOP)
+
+
+def test_macro_without_a_group_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.read_text().replace("nfet_01v8 w=64 l=0.15 nf=20", "nfet_01v8 w=9 l=9"
+                    ).replace("GRFP SP VSS", "VSS SP VSS").replace("GRFN SN VSS", "VSS SN VSS"))
+
+    with pytest.raises(NetlistError, match="no gm device"):
+        macro_devices(path, TOP)
+
+
+# group minima
+
+def device(name, group):
+    return Device(name, "sky130_fd_pr__nfet_01v8", "d", "g", "s", "b", group)
+
+
+SET = [device("t1", "tail"), device("t2", "tail"), device("g1", "gm"), device("q1", "quad"),
+       device("b1", "bias")]
+
+
+@pytest.mark.parametrize("tail", [(0.12, 0.31), (0.31, 0.12)])
+def test_summary_picks_the_lowest_in_either_order(tail):
+    lowest = {"t1": tail[0], "t2": tail[1], "g1": 0.25, "q1": 0.2, "b1": 0.08}
+
+    figures, worst = margins.summary(SET, lowest)
+
+    assert figures["margin_tail_v"] == 0.12
+    assert worst["tail"] == ("t1" if tail[0] < tail[1] else "t2")
+    assert figures["margin_min_v"] == 0.12
+    assert figures["bias_margin_min_v"] == 0.08
+
+
+def test_summary_core_minimum_ignores_the_bias_block():
+    lowest = {"t1": 0.3, "t2": 0.3, "g1": 0.25, "q1": 0.2, "b1": -0.01}
+
+    figures, _ = margins.summary(SET, lowest)
+
+    assert figures["margin_min_v"] == 0.2
+    assert figures["bias_margin_min_v"] == -0.01
+
+
+def test_summary_with_a_device_unmeasured_fails():
+    with pytest.raises(NetlistError, match="no margin for t2"):
+        margins.summary(SET, {"t1": 0.3, "g1": 0.25, "q1": 0.2, "b1": 0.1})
+
+
+def test_replica_must_be_unique():
+    twin = [device("p1", "bias"), device("p2", "bias")]
+    twin = [Device(d.path, "sky130_fd_pr__pfet_01v8", "xbias.vcmlo", "g", "vdd", "vdd", "bias")
+            for d in twin]
+
+    with pytest.raises(NetlistError, match="found 2"):
+        margins.replica(twin)

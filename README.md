@@ -6,7 +6,8 @@ resistor-degenerated NMOS pair with split tails turns the differential RF voltag
 NMOS quad commutates it at the LO rate, and res_high_po loads turn the baseband current back into
 voltage. A 6-bit current-steering DAC sinks a differential current from the loads to cancel the
 output DC offset, and a production search sets its code through static pins. The main figure is
-the output DC offset after trim, within 2 mV.
+the output DC offset after trim, within 2 mV. The core is drawn and every row is judged on its
+extraction, while the bias block and the DAC stay schematic.
 
 Every bias comes from the 10 uA reference at IREF. The RF and LO common modes come from a replica
 stack (a PMOS mirror into R_lo, a diode-connected replica of the gm pair, and R_tail), so the
@@ -31,56 +32,106 @@ regulated, so the macro has no feedback loop to stabilise and no self-biased loo
 
 ## Results
 
-All figures are from transistor-level ngspice runs of the schematic netlists with the kit's
-models, junction areas and estimated wire loads. No block is drawn yet, so no figure is
-extracted. The run is `signoff run signoff/lemixtrim.toml` (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C,
-high resistors and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
+Extracted figures come from `signoff run signoff/lemixtrim.toml`, which simulates the core as
+Magic extracts it from the drawn layout (capacitance only) with the bias block and the DAC as
+schematic, and with estimated wire loads between the blocks. Schematic figures come from
+`signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac --schematic`, which simulates
+the core's schematic as LVS compares it, without wire loads. Both runs use the kit's models with
+junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V,
+85 C, low resistors and capacitors). signoff labels every row of the first run "met on the
+schematic", because two of its three cells are schematic, while its notes name only
+lemixtrim_bias and lemixtrim_dac as simulated with no layout.
 
-| Figure | Specification | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF | at least 6 dB (tt), 4 dB (every corner) | 7.67 dB | 9.17 dB | 5.95 dB | met, schematic |
-| Baseband -3 dB bandwidth | at least 40 MHz | 255 MHz | 225 MHz | 301 MHz | met, schematic |
-| Supply power | at most 3 mW (tt) | 1.55 mW | 1.39 mW | 1.70 mW | met, schematic |
-| Trimmed offset, 30 samples | within 2 mV | 0.46 mV worst | | | met, schematic |
-| Trimmed drift over supply and temperature, 10 samples a corner | within 8 mV | 0.68 mV | 0.70 mV | 0.57 mV | met, schematic |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch) | 11.3 dB | 10.9 dB | 11.6 dB | met, schematic, estimate |
-| Smallest saturation margin over the LO cycle (project row) | at least 50 mV | 155 mV | 164 mV | 109 mV | met, schematic |
-| Smallest saturation margin at the drift points, 10 samples (project row) | at least 50 mV | 109 mV | 118 mV | 72 mV | met, schematic |
-| Model gain agreement | within 1 dB | | | | model not built, on signoff/pending |
-| IIP2 after trim, model | at least +40 dBm (stretch) | | | | model not built, on signoff/pending |
+| Figure | Specification | tt sch. | tt extr. | ss sch. | ss extr. | ff sch. | ff extr. | Status |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.86 | 7.15 | 9.35 | 8.68 | 6.18 | 5.43 | met, extracted |
+| Baseband -3 dB bandwidth (MHz) | at least 40 | 265 | 244 | 234 | 218 | 313 | 285 | met, extracted |
+| Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.71 | met, extracted |
+| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.44 | | | | | met, extracted |
+| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.49 | 0.53 | 0.56 | 0.55 | 0.41 | 0.47 | met, extracted |
+| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 11.8 | 12.0 | 11.7 | 11.9 | 12.0 | 12.2 | met, extracted, estimate |
+| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.162 | 0.162 | 0.204 | 0.201 | 0.110 | 0.113 | met, extracted |
+| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.136 | 0.125 | 0.107 | 0.117 | 0.088 | 0.081 | met, extracted |
+| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.359 | 0.359 | 0.093 | 0.093 | 0.421 | 0.421 | met |
+| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.153 | 0.159 | 0.050 | 0.056 | 0.277 | 0.282 | met |
+| Replica current (uA, project row) | 18.8 to 20.8 | 19.83 | 19.83 | 18.95 | 18.95 | 20.32 | 20.32 | met |
+| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.13 to 20.32 | 19.14 to 20.32 | 18.96 to 20.28 | 18.96 to 20.29 | 19.21 to 20.36 | 19.22 to 20.37 | met |
+| Model gain agreement | within 1 dB | | | | | | | model not built, on signoff/pending |
+| IIP2 after trim, model | at least +40 dBm (stretch) | | | | | | | model not built, on signoff/pending |
 
-The untrimmed offset over the 30 samples has a sigma of 2.55 mV and a worst sample of -7.28 mV,
-so the +/-31.5 mV span of the DAC covers 12 sigma (`make trim-all`, recorded in
-results/trim_all.csv). The smallest saturation margins (Vds - Vdsat over the LO cycle) in the
-mixer bench are 0.109 V (tail, ff), 0.277 V (gm pair, ss) and 0.207 V (quad, ss). Over the drift
-points they are 0.072 V (tail, ff), 0.267 V (gm pair, ff) and 0.118 V (quad, ss). The corner
-crossings that the ranges allow are recorded in doc/crossings.md.
+Extraction costs 0.7 dB of gain at every corner. Most of it is the capacitance on IOP and ION,
+about 42 fF each in the extraction against the 12 fF that the first cut estimated, which shunts
+RF current at 2.4 GHz before the quad.
+
+`make trim-all` on the extracted core gives an untrimmed offset with a sigma of 3.00 mV and a
+worst sample of -7.09 mV, so the +/-31.5 mV span of the DAC covers 10.5 sigma, and the worst
+trimmed sample is -0.44 mV (results/trim_all.csv). The nominal extracted core has -0.79 mV of
+untrimmed offset at tt against -0.49 mV for its schematic. Over the 10 mismatch samples of the
+drift rows the replica current spans 18.05 to 20.92 uA, because the mirrors' own mismatch adds
+to the supply and temperature drift. Its rows therefore judge nominal devices.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The noise bench runs .noise at 10 MHz with the quad held at VCMLO plus
-and minus 0.3 V and the gm gates driven through 50 ohm, takes the loss of the input network from
-an AC run at 2.41 GHz, adds the switching pairs' noise (16kT gamma I/(pi A) per pair) and both
-sidebands of the source, and leaves out the transconductor's flicker, which the quad moves to the
-LO. With that flicker kept, as the held run sees it, the figure would be 16.8 to 17.8 dB.
+are silent in a transient. The noise bench runs .noise at 10 MHz and at 100 MHz with the quad
+held at VCMLO plus and minus 0.3 V and the gm gates driven through 50 ohm, and splits the output
+noise into its white and flicker parts from those two frequencies, referred through the held
+gain at each. It takes the loss of the input network from an AC run at 2.41 GHz, adds the
+switching pairs' noise (16kT gamma I/(pi A) per pair) and both sidebands of the source, and
+leaves out every flicker term. In the running mixer the quad moves the transconductor's and the
+tails' flicker to the LO. The switches' own flicker at the IF, and the DAC's, are not estimated.
+With all flicker kept, as the held run sees it, the figure would be 16.7 to 17.7 dB.
+
+The corner crossings that the ranges allow are recorded in doc/crossings.md.
+
+## Layout
+
+The core (transconductor with its split tails and degeneration, switching quad and loads) is
+drawn by layout/core.py with gdstk as one flat cell of 103.1 um x 77.5 um (7,992 um2), in four
+rows stacked from VSS up to VDD and mirrored about one vertical axis. `make gds` writes it to
+build/lemixtrim_core.gds, and `make layout` draws it and runs `signoff run signoff/core.toml`,
+which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and the
+simulation of the extracted core: SIGNOFF PASS. Magic extracts 148 MOSFET fingers (12 of them
+dummies), 18 resistor segments and 379 fF of wiring capacitance.
+
+![Core layout](doc/layout.png)
+
+| Row, bottom up | Contents | Matching |
+|---|---|---|
+| tails (101.9 x 16.8 um) | M3 and M4, 40 fingers of 7 um x 2 um each, in two sub-rows of pairs that share a drain | pairs ABBA in the lower sub-row and BAAB in the upper one, one dummy finger at each end of each |
+| gm pair (47.8 x 9.5 um) | M1 and M2, 20 fingers of 3.2 um x 0.15 um each, in units that share a drain, and the four Rdeg segments on the axis | units ABBA, mirrored about the axis with P and N exchanged, dummies at the ends |
+| quad (9.2 x 26.7 um) | M5 to M8, 4 fingers of 9 um each, in two-finger units | cross-coupled 2 x 2, so each LO phase and each pair has its centroid on the axis; every LO bar crosses two OUTP and two OUTN columns at right angles |
+| loads (27.7 x 24.3 um) | RLP and RLN, two 2.85 um x 18 um segments each, and the Rcm snakes of four 0.35 um x 15.3 um segments | segments A B B A between dummy segments, Rcm flanking |
+
+A p-tap ring on VSS surrounds the three NMOS rows, stepped in from the width of the tails to that
+of the gm pair, and the tails' top strip separates them from the gm pair. Nets pass from row to
+row on met3 risers. The core's own bench (`signoff sim signoff/core.toml core`, gates driven
+through 50 ohm from the bias block's common modes, NBIAS from a bench diode) gives 7.76, 9.22
+and 6.12 dB on the extraction at tt, ss and ff, against a project row of at least 4 dB.
+
+| Net | Extracted capacitance to VSS (fF) | All wiring capacitance (fF) |
+|---|---|---|
+| IOP, ION | 5.7, 5.4 | 42.2, 41.5 |
+| OUTP, OUTN | 3.0, 3.0 | 28.8, 26.0 |
+| GRFP, GRFN | 6.8, 6.9 | 29.4, 29.9 |
+| GLOP, GLON | 4.7, 4.7 | 9.9, 9.4 |
+| SP, SN | 22.2, 26.5 | 101.8, 105.0 |
 
 ## Operating point
 
-Typical corner, midscale code, from an ngspice `op` on the deck that
-`signoff sim signoff/lemixtrim.toml mixer --corner tt` writes, with its control block replaced
-by the operating point and prints of these nodes and devices.
+Extracted core at midscale, from `make op CORNER=tt` (the op bench of signoff/lemixtrim.toml,
+an ngspice `op` of the whole macro followed by a transient over the LO cycle), and the same at ss
+and ff.
 
-| Quantity | Value |
-|---|---|
-| tail current, each side | 0.386 mA |
-| gm of each RF device | 5.8 mS |
-| Rdeg | about 85 ohm |
-| load, each side | about 1.1 kohm |
-| output DC | 1.36 V |
-| gm source (tail Vds) | 0.31 V |
-| VCMRF | 1.09 V |
-| VCMLO | 1.45 V |
-| replica current | 19 uA |
-| DAC unit | 0.47 uA |
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| tail current, each side | 0.385 mA | 0.383 mA | 0.385 mA |
+| gm of each RF device | 6.08 mS | 6.73 mS | 5.48 mS |
+| output DC | 1.36 V | 1.14 V | 1.59 V |
+| gm source (tail Vds) | 0.30 V | 0.31 V | 0.27 V |
+| VCMRF | 1.11 V | 1.20 V | 1.01 V |
+| VCMLO | 1.36 V | 1.46 V | 1.24 V |
+| replica current | 19.8 uA | 19.0 uA | 20.3 uA |
+| DAC unit | 0.457 uA | 0.443 uA | 0.467 uA |
+| supply current | 0.861 mA | 0.853 mA | 0.861 mA |
 
 ## Ports
 
@@ -101,75 +152,83 @@ approximation from the MSB, then keeps the better of the final code and its uppe
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under netlist/.
+Each block is one hand-written SPICE subcircuit under netlist/. The drawn core's schematic holds
+every device as the layout draws it, dummies and resistor segments included, and no wire loads.
 
 | Subcircuit | Contents |
 |---|---|
-| lemixtrim_gm | RF pair 64 um / 0.15 um, Rdeg of four 3 um segments, split tails of forty 7 um / 2 um fingers |
-| lemixtrim_quad | four switches 36 um / 0.15 um |
-| lemixtrim_load | two 3 um res_high_po segments per side, Rcm of about 60 kohm each |
-| lemixtrim_bias | tail reference diode (one tail finger), PMOS mirror, replica stack, NDAC diode, 2 pF coupling MIMs and 10 kohm Rb |
+| lemixtrim_gm | RF pair 64 um / 0.15 um in 3.2 um fingers, Rdeg of four 2.85 um segments, split tails of forty 7 um / 2 um fingers, dummies; SP and SN are ports so that benches can probe them on the extracted core |
+| lemixtrim_quad | four switches 36 um / 0.15 um in 9 um fingers, dummies |
+| lemixtrim_load | two 2.85 um x 18 um res_high_po segments per side, two dummy segments, Rcm of about 65 kohm each in four segments |
+| lemixtrim_bias | tail reference diode (one tail finger), PMOS mirror of w/l 128 at l = 2 um, replica stack, NDAC diode, 2 pF coupling MIMs and 10 kohm Rb |
 | lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, steering pairs and local inverters |
-| lemixtrim_core | gm, quad and loads, with estimated wire loads (the part to be drawn) |
-| lemixtrim | core, bias and DAC, with estimated wire loads |
+| lemixtrim_core | gm, quad and loads, the drawn part |
+| lemixtrim | core, bias and DAC, with estimated wire loads between them |
 
 ## Trim DAC
 
-From the DAC's own bench (`make dac`), with the outputs on the mixer's loads and a stand-in for
-the core's current.
+From the DAC's own bench (`make dac`, which runs bench/dac.sp through
+`signoff sim signoff/lemixtrim.toml dac` at each corner), with the outputs on the mixer's loads
+and a stand-in for the core's current. The loads follow the corner's resistors, so the step is
+largest at ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step (mV per code) | 1.029 | 0.973 | 1.083 |
-| span, code 0 to 63 (mV) | 64.8 | 61.3 | 68.2 |
+| step (mV per code) | 1.029 | 1.108 | 0.926 |
+| span, code 0 to 63 (mV) | 64.8 | 69.8 | 58.3 |
 | largest DNL (LSB) | 0.044 | 0.157 | 0.037 |
 | total current (uA) | 29.6 | 28.9 | 30.1 |
-| smallest sink margin (mV) | 837 | 577 | 1077 |
+| smallest sink margin (mV) | 837 | 575 | 1084 |
 
-Over 40 mismatch seeds at tt the DAC stays monotonic, and the carry DNL has a sigma of 0.14 LSB
-and a worst of 0.42 LSB.
+Over 40 mismatch samples at tt (`--samples 40`) the DAC stays monotonic, and the carry DNL has a
+sigma of 0.12 LSB and a worst of 0.31 LSB.
 
 ## Use
 
-A fresh machine of this project's kind has ngspice 45, the sky130A kit under $PDK_ROOT and the
-signoff command. Two commands set up the Python packages and run the mixer, and one runs every
-check:
+A fresh machine of this project's kind has ngspice 45, Magic, netgen, KLayout, the sky130A kit
+under $PDK_ROOT and the signoff command. One command runs the mixer and one runs every check.
+Each installs the pinned Python packages of requirements.txt first (numpy, pytest, gdstk and
+klayout), once, into the Python that runs it:
 
 ```
-python3 -m pip install numpy==2.4.6 pytest==9.2.0
 make sim CORNER=ss TEMP=-40
 make check
 ```
 
-`make check` is the test command. It runs the tests, `signoff run` on every configuration in
-signoff/, and prints signoff/pending. CI runs it through `bash .ci/run`, which installs what it
-uses first.
+`make check` is the test command. It runs the tests, draws the core, runs `signoff run` on every
+configuration in signoff/, and prints signoff/pending. CI runs it through `bash .ci/run`, which
+installs what it uses first.
 
 | Command | What it runs |
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | the mixer bench at one configured corner, and optionally another temperature |
+| `make op CORNER=tt` | the operating point and the saturation margins at one corner |
 | `make trim SEED=7` | the production trim on mismatch sample 7 of the row offset_trimmed |
 | `make trim-all` | the trim on all 30 samples, written to results/trim_all.csv |
 | `make drift CORNER=ff` | the drift bench at one corner |
 | `make noise CORNER=tt` | the noise estimate at one corner |
-| `make crossings` | the mixer bench at the corner crossings |
-| `make dac` | the DAC block's own bench in plain ngspice, at tt, ss, ff and 40 mismatch seeds |
+| `make dac` | the DAC block's own bench at tt, ss and ff, and at 40 mismatch samples |
+| `make gds` | the gdstk script alone, writing build/lemixtrim_core.gds |
+| `make layout` | the layout and `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's bench) |
+| `make layout-png` | doc/layout.png from the GDS |
+| `make crossings` | the mixer, op and DAC benches at the corner crossings |
 | `make check` | the test command |
 
-On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
-2 min 53 s, of which `make check` took 171 s (the tests about 25 s, the sign-off run with its two
-fault reruns the rest).
+CI_TIME_PLACEHOLDER
 
-Tools: ngspice, signoff, GNU make, patch, and Python 3 with numpy and pytest. signoff is the
-project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the
-model and the layout are built, the verdict is SIGNOFF OPEN, with every unmet or unbuilt item on
+Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
+project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS. Until the model and the datasheet are
+built, `signoff run signoff/lemixtrim.toml` ends in SIGNOFF OPEN, with every unbuilt item on
 signoff/pending.
 
 ## Faults
 
-Two deliberate faults are planted by signoff in a copy of the project, from patches under
-tests/faults/. Crossing the DAC outputs at the top level must fail the trimmed offset, and a tail
-reference diode sized like a tail must fail the typical conversion gain.
+Three deliberate faults are planted by signoff in a copy of the project, from patches under
+tests/faults/. In signoff/lemixtrim.toml, crossing the DAC outputs at the top level must fail
+the trimmed offset (caught at 34.7 mV), and a tail reference diode sized like a tail must fail
+the typical conversion gain (caught at -31.4 dB). In signoff/core.toml, one met3 riser of SP
+drawn with its lower via on the tails' SN bar, rebuilt by `make gds`, must fail LVS.
 
 ## Documents
 

@@ -66,3 +66,43 @@ out the flicker terms of the transconductor's devices and keeps every other cont
 including the DAC's and the loads', which reach the output without commutation. It also prints
 the held figure, with the flicker, as nf_dsb_held_db. The estimate is 10.9 to 11.6 dB over the
 three corners (`signoff sim signoff/lemixtrim.toml noise --corner tt`, then ss and ff).
+
+## Replica pmos in triode at low supply
+
+The first bias block fed the replica stack from a pmos of w/l 16 at l = 1 um, with VCMLO 0.35 V
+above the output DC. At ss, 1.62 V and -40 C the pmos kept 0.13 V of drain room against a Vdsat
+of 0.15 V, so it sat in triode and the replica current fell to 16.9 uA from 19.2 uA at tt. At
+1.62 V and 85 C the margin was -43 mV at ss and 14 mV at tt (operating points of the whole
+macro at each corner and drift point, plain ngspice with hsa binning). Widening the mirror
+alone to w/l 128 left 41 mV at ss and 85 C, and its current still moved by 6.4 % with the
+supply. The mirror is now w/l 128 at l = 2 um (thirty-two 8 um fingers), which lowers Vdsat and
+the channel-length modulation together, and R_lo is shortened from 38 to 26 um, which moves
+VCMLO 0.09 V down and gives the room to the pmos and the quad at the cost of the gm pair. Over
+tt, ss, ff and the twelve drift points the pmos then keeps at least 78 mV, and the replica
+current stays within -4.4 % and +2.5 % of the 19.83 uA at tt. The op and drift benches print
+both (rows bias_saturation_margin, drift_bias_saturation_margin, replica_current and the two
+drift_replica_current rows).
+
+## Drawn rows that failed DRC first
+
+Each row of the core was first drawn with the kit's own device geometry and then failed one or
+more rules in `signoff run ... --only drc`, in ways that the device generator alone never shows.
+
+| Row | Rule | Cause | Fix |
+|---|---|---|---|
+| tails | nsdm.1 | two sub-rows stacked at the gate-bar spacing left their implants 0.34 um apart | one nsdm box over the gap |
+| tails | licon.9, psdm.5a (Magic) | a poly contact 0.21 um from the p+ tap | 0.62 um between tap and diffusion |
+| gm, loads | psdm.1, npc.2 | resistor segments 0.3 um apart, each with its own implant and nitride cut | one psdm and one npc box over every segment |
+| gm, loads | poly.9 (Magic) | resistor poly 0.2 and 0.4 um from a tap, against 0.48 um | segments moved 0.5 um or more off the taps |
+| core | licon.1, licon.2, ct.2 | the tap ring's side strips drew contact arrays into its corners, over those of the bottom and top strips | side contacts stop 0.2 um short of the corners, with the tap, li and met1 drawn through |
+
+## Margins read as zero or halved on the extracted core
+
+Two measurements of the new op and drift benches were wrong on their first runs. The drift
+bench read the replica current as exactly 0 uA at every drift point, because a device parameter
+that is not saved reads as zero in a transient rather than failing. The current is now saved
+with the margins, and a replica current at or below zero fails the run. On the extracted core
+the op bench gave a tail current of 193 uA instead of 385 uA, because Magic writes a finger's
+drain and source in either order and the sum took only the fingers whose drain came first. The
+sum now takes every tail finger with SP or SN on either terminal, and the margins use the
+magnitude of Vds.
