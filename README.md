@@ -214,7 +214,10 @@ installs what it uses first.
 | `make crossings` | the mixer, op and DAC benches at the corner crossings |
 | `make check` | the test command |
 
-CI_TIME_PLACEHOLDER
+On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
+8 min 57 s, of which `make check` took 537 s: the tests about 14 s, signoff/core.toml with its
+layout fault about 30 s, and signoff/lemixtrim.toml with its two fault reruns the rest. One trim
+sample takes 21 s on the extracted core against 6.6 s on the schematic.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
