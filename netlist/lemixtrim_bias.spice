@@ -14,9 +14,9 @@ xmn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14
 * at 1.62 V; l=2 holds the replica current within 5 % while that room swings by 0.35 V
 xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 
-* replica stack near 20 uA, r_lo sets vcmlo about 0.28 V above vcmrf
+* replica stack near 20 uA, r_lo sets vcmlo about 0.24 V above vcmrf
 xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
-xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=26
+xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=24
 xmrep VCMRF VCMRF VT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrtail VT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34
 

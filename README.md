@@ -38,24 +38,24 @@ schematic, and with estimated wire loads between the blocks. Schematic figures c
 `signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac --schematic`, which simulates
 the core's schematic as LVS compares it, without wire loads. Both runs use the kit's models with
 junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V,
-85 C, low resistors and capacitors). signoff labels every row of the first run "met on the
-schematic", because two of its three cells are schematic, while its notes name only
-lemixtrim_bias and lemixtrim_dac as simulated with no layout.
+85 C, low resistors and capacitors). The first run's table marks its rows "met on the
+schematic", as two of its three cells are schematic. Its notes name only lemixtrim_bias and
+lemixtrim_dac as simulated with no layout, and the core in it is the extraction.
 
 | Figure | Specification | tt sch. | tt extr. | ss sch. | ss extr. | ff sch. | ff extr. | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.86 | 7.15 | 9.35 | 8.68 | 6.18 | 5.43 | met, extracted |
-| Baseband -3 dB bandwidth (MHz) | at least 40 | 265 | 244 | 234 | 218 | 313 | 285 | met, extracted |
+| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.15 | 9.35 | 8.69 | 6.18 | 5.43 | met, extracted |
+| Baseband -3 dB bandwidth (MHz) | at least 40 | 265 | 244 | 234 | 218 | 312 | 284 | met, extracted |
 | Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.71 | met, extracted |
-| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.44 | | | | | met, extracted |
-| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.49 | 0.53 | 0.56 | 0.55 | 0.41 | 0.47 | met, extracted |
+| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.45 | | | | | met, extracted |
+| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.53 | 0.55 | 0.55 | 0.41 | 0.47 | met, extracted |
 | DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 11.8 | 12.0 | 11.7 | 11.9 | 12.0 | 12.2 | met, extracted, estimate |
-| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.162 | 0.162 | 0.204 | 0.201 | 0.110 | 0.113 | met, extracted |
-| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.136 | 0.125 | 0.107 | 0.117 | 0.088 | 0.081 | met, extracted |
-| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.359 | 0.359 | 0.093 | 0.093 | 0.421 | 0.421 | met |
-| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.153 | 0.159 | 0.050 | 0.056 | 0.277 | 0.282 | met |
-| Replica current (uA, project row) | 18.8 to 20.8 | 19.83 | 19.83 | 18.95 | 18.95 | 20.32 | 20.32 | met |
-| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.13 to 20.32 | 19.14 to 20.32 | 18.96 to 20.28 | 18.96 to 20.29 | 19.21 to 20.36 | 19.22 to 20.37 | met |
+| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.199 | 0.201 | 0.109 | 0.112 | met, extracted |
+| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.135 | 0.124 | 0.121 | 0.131 | 0.087 | 0.080 | met, extracted |
+| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.111 | 0.110 | 0.421 | 0.421 | met |
+| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.171 | 0.178 | 0.067 | 0.073 | 0.294 | 0.299 | met |
+| Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 19.01 | 19.01 | 20.33 | 20.33 | met |
+| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 19.01 to 20.30 | 19.02 to 20.30 | 19.22 to 20.37 | 19.23 to 20.37 | met |
 | Model gain agreement | within 1 dB | | | | | | | model not built, on signoff/pending |
 | IIP2 after trim, model | at least +40 dBm (stretch) | | | | | | | model not built, on signoff/pending |
 
@@ -63,12 +63,13 @@ Extraction costs 0.7 dB of gain at every corner. Most of it is the capacitance o
 about 42 fF each in the extraction against the 12 fF that the first cut estimated, which shunts
 RF current at 2.4 GHz before the quad.
 
-`make trim-all` on the extracted core gives an untrimmed offset with a sigma of 3.00 mV and a
-worst sample of -7.09 mV, so the +/-31.5 mV span of the DAC covers 10.5 sigma, and the worst
-trimmed sample is -0.44 mV (results/trim_all.csv). The nominal extracted core has -0.79 mV of
-untrimmed offset at tt against -0.49 mV for its schematic. Over the 10 mismatch samples of the
-drift rows the replica current spans 18.05 to 20.92 uA, because the mirrors' own mismatch adds
-to the supply and temperature drift. Its rows therefore judge nominal devices.
+`make trim-all` on the extracted core gives an untrimmed offset with a sigma of 3.01 mV and a
+worst sample of -7.11 mV, so the +/-31.5 mV span of the DAC covers 10.5 sigma, and the worst
+trimmed sample is 0.45 mV (results/trim_all.csv). The nominal extracted core has -0.79 mV of
+untrimmed offset at tt against -0.49 mV for its schematic. With R_lo at 26 um, a run of the
+drift bench over its 10 mismatch samples put the replica current between 18.05 and 20.92 uA,
+because the mirrors' own mismatch adds to the supply and temperature drift, so its rows judge
+nominal devices.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The noise bench runs .noise at 10 MHz and at 100 MHz with the quad
@@ -105,7 +106,8 @@ A p-tap ring on VSS surrounds the three NMOS rows, stepped in from the width of 
 of the gm pair, and the tails' top strip separates them from the gm pair. Nets pass from row to
 row on met3 risers. The core's own bench (`signoff sim signoff/core.toml core`, gates driven
 through 50 ohm from the bias block's common modes, NBIAS from a bench diode) gives 7.76, 9.22
-and 6.12 dB on the extraction at tt, ss and ff, against a project row of at least 4 dB.
+and 6.12 dB on the extraction at tt, ss and ff (`signoff run signoff/core.toml`), against a
+project row of at least 4 dB.
 
 | Net | Extracted capacitance to VSS (fF) | All wiring capacitance (fF) |
 |---|---|---|
@@ -117,18 +119,18 @@ and 6.12 dB on the extraction at tt, ss and ff, against a project row of at leas
 
 ## Operating point
 
-Extracted core at midscale, from `make op CORNER=tt` (the op bench of signoff/lemixtrim.toml,
-an ngspice `op` of the whole macro followed by a transient over the LO cycle), and the same at ss
-and ff.
+Extracted core at midscale, from the op bench of `signoff run signoff/lemixtrim.toml` (an
+ngspice `op` of the whole macro followed by a transient over the LO cycle), which
+`make op CORNER=tt` runs alone at one corner.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| tail current, each side | 0.385 mA | 0.383 mA | 0.385 mA |
-| gm of each RF device | 6.08 mS | 6.73 mS | 5.48 mS |
+| tail current, each side | 0.385 mA | 0.383 mA | 0.384 mA |
+| gm of each RF device | 6.08 mS | 6.73 mS | 5.49 mS |
 | output DC | 1.36 V | 1.14 V | 1.59 V |
 | gm source (tail Vds) | 0.30 V | 0.31 V | 0.27 V |
 | VCMRF | 1.11 V | 1.20 V | 1.01 V |
-| VCMLO | 1.36 V | 1.46 V | 1.24 V |
+| VCMLO | 1.34 V | 1.44 V | 1.23 V |
 | replica current | 19.8 uA | 19.0 uA | 20.3 uA |
 | DAC unit | 0.457 uA | 0.443 uA | 0.467 uA |
 | supply current | 0.861 mA | 0.853 mA | 0.861 mA |
@@ -229,7 +231,7 @@ signoff/pending.
 
 Three deliberate faults are planted by signoff in a copy of the project, from patches under
 tests/faults/. In signoff/lemixtrim.toml, crossing the DAC outputs at the top level must fail
-the trimmed offset (caught at 34.7 mV), and a tail reference diode sized like a tail must fail
+the trimmed offset (caught at 34.8 mV), and a tail reference diode sized like a tail must fail
 the typical conversion gain (caught at -31.4 dB). In signoff/core.toml, one met3 riser of SP
 drawn with its lower via on the tails' SN bar, rebuilt by `make gds`, must fail LVS.
 

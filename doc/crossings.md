@@ -23,14 +23,14 @@ mended or listed. The verdict was SIGNOFF PASS.
 
 | Crossing | Gain (dB) | Bandwidth (MHz) | Power (mW) | Tail margin (V) | gm margin (V) | Quad margin (V) | Bias margin (V) | Replica (uA) | DAC step (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7.15 | 244 | 1.55 | 0.162 | 0.231 | 0.468 | 0.359 | 19.83 | 1.029 |
-| ss_hot | 7.45 | 208 | 1.41 | 0.181 | 0.223 | 0.128 | 0.076 | 19.42 | 1.185 |
-| ff_hot_low_supply | 5.18 | 292 | 1.40 | 0.100 | 0.203 | 0.403 | 0.305 | 19.73 | 0.905 |
-| ff_cold | 7.12 | 304 | 1.69 | 0.139 | 0.234 | 0.810 | 0.537 | 19.94 | 0.877 |
-| ss_cold_res_low | 6.79 | 293 | 1.37 | 0.119 | 0.187 | 0.504 | 0.249 | 19.20 | 0.832 |
-| ff_hot_res_high | 7.14 | 219 | 1.73 | 0.212 | 0.281 | 0.428 | 0.421 | 20.25 | 1.233 |
-| ss_hot_res_low | 5.59 | 270 | 1.39 | 0.094 | 0.177 | 0.409 | 0.244 | 19.74 | 0.890 |
-| ff_cold_low_supply_res_high | 8.53 | 234 | 1.39 | 0.211 | 0.251 | 0.229 | 0.153 | 19.01 | 1.130 |
+| tt | 7.15 | 244 | 1.55 | 0.161 | 0.215 | 0.484 | 0.377 | 19.84 | 1.029 |
+| ss_hot | 7.46 | 207 | 1.41 | 0.182 | 0.207 | 0.143 | 0.095 | 19.50 | 1.185 |
+| ff_hot_low_supply | 5.19 | 292 | 1.40 | 0.099 | 0.189 | 0.417 | 0.321 | 19.74 | 0.905 |
+| ff_cold | 7.11 | 303 | 1.69 | 0.138 | 0.221 | 0.824 | 0.537 | 19.95 | 0.877 |
+| ss_cold_res_low | 6.79 | 293 | 1.37 | 0.119 | 0.176 | 0.517 | 0.263 | 19.21 | 0.832 |
+| ff_hot_res_high | 7.16 | 219 | 1.73 | 0.211 | 0.263 | 0.448 | 0.421 | 20.26 | 1.233 |
+| ss_hot_res_low | 5.58 | 269 | 1.39 | 0.093 | 0.164 | 0.422 | 0.260 | 19.76 | 0.890 |
+| ff_cold_low_supply_res_high | 8.54 | 233 | 1.39 | 0.210 | 0.235 | 0.246 | 0.172 | 19.04 | 1.130 |
 
 The least gain is at fast devices, 85 C and 1.62 V, where gm/ID is lowest and the loads are low.
 The quad's margin and the bias block's are least at slow devices, 85 C and high resistors, where

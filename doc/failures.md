@@ -76,12 +76,15 @@ of 0.15 V, so it sat in triode and the replica current fell to 16.9 uA from 19.2
 macro at each corner and drift point, plain ngspice with hsa binning). Widening the mirror
 alone to w/l 128 left 41 mV at ss and 85 C, and its current still moved by 6.4 % with the
 supply. The mirror is now w/l 128 at l = 2 um (thirty-two 8 um fingers), which lowers Vdsat and
-the channel-length modulation together, and R_lo is shortened from 38 to 26 um, which moves
-VCMLO 0.09 V down and gives the room to the pmos and the quad at the cost of the gm pair. Over
-tt, ss, ff and the twelve drift points the pmos then keeps at least 78 mV, and the replica
-current stays within -4.4 % and +2.5 % of the 19.83 uA at tt. The op and drift benches print
-both (rows bias_saturation_margin, drift_bias_saturation_margin, replica_current and the two
-drift_replica_current rows).
+the channel-length modulation together, and R_lo is shortened from 38 to 24 um, which moves
+VCMLO 0.11 V down and gives the room to the pmos and the quad at the cost of the gm pair. Over
+tt, ss, ff and the twelve drift points of the nominal extracted macro the pmos then keeps at
+least 0.11 V at the corners and 73 mV at the drift points over 10 mismatch samples, and the
+replica current stays within -4.2 % and +2.7 % of the 19.84 uA at tt
+(`signoff run signoff/lemixtrim.toml`, rows bias_saturation_margin,
+drift_bias_saturation_margin, replica_current and the two drift_replica_current rows). A first
+choice of 26 um left only 56 mV at the drift points with mismatch, so R_lo was shortened once
+more.
 
 ## Drawn rows that failed DRC first
 
