@@ -217,7 +217,7 @@ installs what it uses first.
 | `make check` | the test command |
 
 On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
-8 min 57 s, of which `make check` took 537 s: the tests about 14 s, signoff/core.toml with its
+8 min 48 s, of which `make check` took 528 s: the tests about 14 s, signoff/core.toml with its
 layout fault about 30 s, and signoff/lemixtrim.toml with its two fault reruns the rest. One trim
 sample takes 21 s on the extracted core against 6.6 s on the schematic.
 
