@@ -91,7 +91,8 @@ rows stacked from VSS up to VDD and mirrored about one vertical axis. `make gds`
 build/lemixtrim_core.gds, and `make layout` draws it and runs `signoff run signoff/core.toml`,
 which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and the
 simulation of the extracted core: SIGNOFF PASS. Magic extracts 148 MOSFET fingers (12 of them
-dummies), 18 resistor segments and 379 fF of wiring capacitance.
+dummies), 18 resistor segments and 379 fF of wiring capacitance, which the per-net table below
+sums from the extracted netlist of that run (build/signoff/core/netlists/lemixtrim_core.spice).
 
 ![Core layout](doc/layout.png)
 
@@ -219,7 +220,9 @@ installs what it uses first.
 On this project's 8-core machine, `bash .ci/run` on a clean clone with an empty HOME took
 8 min 48 s, of which `make check` took 528 s: the tests about 14 s, signoff/core.toml with its
 layout fault about 30 s, and signoff/lemixtrim.toml with its two fault reruns the rest. One trim
-sample takes 21 s on the extracted core against 6.6 s on the schematic.
+sample takes 21 s on the extracted core against 6.6 s on the schematic
+(`signoff sim signoff/lemixtrim.toml trim --corner tt --samples 0`, with and without
+`--schematic`).
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
