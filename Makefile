@@ -5,9 +5,10 @@ TEMP ?=
 SEED ?= 1
 PYTHON ?= python3
 DEPS := build/deps.stamp
-GDS := build/lemixtrim_core.gds
+BLOCKS := core bias dac
+GDS := $(BLOCKS:%=build/lemixtrim_%.gds)
 
-.PHONY: deps sim op trim trim-all drift noise model crossings dac gds layout layout-png test signoff \
+.PHONY: deps arguments signoff-blocks signoff-macro schematic-runs sim op trim trim-all drift noise model crossings dac gds layout layout-png test signoff \
 	schematic datasheet datasheet-check im2 check pending
 
 # pinned python packages, installed once for every target that runs python
@@ -18,22 +19,26 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
-sim: $(DEPS)
-	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make sim: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
-	@[ -z "$(TEMP)" ] || echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "make sim: TEMP must be a number in C, not '$(TEMP)'" >&2; exit 2; }
+# the arguments are checked before any block is drawn
+arguments:
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
+	@[ -z "$(TEMP)" ] || echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "make: TEMP must be a number in C, not '$(TEMP)'" >&2; exit 2; }
+	@echo "$(SEED)" | grep -Eq '^[1-9][0-9]*$$' || { echo "make: SEED must be a whole number from 1 up, not '$(SEED)'" >&2; exit 2; }
+
+# every target that simulates a drawn block draws it first
+sim: arguments $(GDS)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim-$(CORNER)
 
-trim: $(DEPS)
+trim: arguments $(GDS)
 	$(PYTHON) -m lemixtrim.trim_runs one --seed '$(SEED)'
 
-trim-all: $(DEPS)
+trim-all: $(GDS)
 	$(PYTHON) -m lemixtrim.trim_runs all
 
-drift noise op model: $(DEPS)
-	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make $@: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2; }
+drift noise op model: arguments $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
 
-dac: $(DEPS)
+dac: $(GDS)
 	@set -e; for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) dac --corner $$corner --out build/dac-$$corner | grep '^dac'; done
 	signoff sim $(CONFIG) dac --corner tt --samples 40 --out build/dac-mismatch | grep '^dac tt mismatch'
@@ -42,20 +47,34 @@ dac: $(DEPS)
 im2: gds
 	signoff sim im2/lemixtrim_im2.toml im2 --corner tt --out build/im2
 
-crossings: $(DEPS)
+crossings: $(GDS)
 	signoff run crossings/lemixtrim_crossings.toml --out build/crossings
 
-gds: $(DEPS)
-	$(PYTHON) layout/core.py $(GDS)
+build/lemixtrim_core.gds: layout/core.py $(wildcard layout/row_*.py) layout/parts.py $(DEPS)
+	$(PYTHON) layout/core.py $@
 
+build/lemixtrim_%.gds: layout/%.py layout/parts.py $(DEPS)
+	$(PYTHON) layout/$*.py $@
+
+# always redrawn, so a patched script in a fault's copy reaches its gds
+gds: $(DEPS)
+	$(PYTHON) layout/core.py build/lemixtrim_core.gds
+	$(PYTHON) layout/bias.py build/lemixtrim_bias.gds
+	$(PYTHON) layout/dac.py build/lemixtrim_dac.gds
+
+# every configuration of kind analog: drc, lvs, extraction and the block's own bench
 layout: gds
-	signoff run signoff/core.toml
+	@set -e; for config in $$(grep -l '^kind = "analog"' signoff/*.toml); do \
+		echo "== signoff run $$config"; signoff run $$config; done
 
 layout-png: gds
-	$(PYTHON) layout/picture.py $(GDS) doc/layout.png
+	@set -e; for block in $(BLOCKS); do \
+		$(PYTHON) layout/picture.py build/lemixtrim_$$block.gds doc/layout_$$block.png; done
 
 # the schematic column of the datasheet
-schematic: $(DEPS)
+schematic: $(GDS) schematic-runs
+
+schematic-runs:
 	signoff sim $(CONFIG) mixer op trim drift noise dac model --schematic --out build/schematic
 
 # written from the reports of the last signoff runs, never from typed figures
@@ -73,7 +92,19 @@ signoff: gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run -v $$config"; signoff run -v $$config; done
 
+# the drawn blocks' own configurations, apart from the whole macro's
+signoff-blocks:
+	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
+		echo "== signoff run -v $$config"; signoff run -v $$config; done
+
+signoff-macro:
+	@echo "== signoff run -v $(CONFIG)"; signoff run -v $(CONFIG)
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff schematic datasheet-check pending
+# the macro's run leaves cores idle while its last long runs finish, so the blocks' runs and the
+# schematic column share the machine with it; each keeps its output together
+check: test gds
+	$(MAKE) --no-print-directory -j3 -O signoff-macro signoff-blocks schematic-runs
+	$(MAKE) --no-print-directory datasheet-check pending

@@ -6,6 +6,12 @@ vsupply vdd 0 {vdd}
 iref vdd ndac 10u
 xdiode ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=154 l=4 nf=22 ad=22.33 as=24.36 pd=160.38 ps=174.96
 
+* bit 5 replica for the switch's vdsat: its 32 units and its switch, on, with the drain held
+* where OUTP sits
+vreplica replica_drain 0 {vdd}
+xsink5 tail5_replica ndac 0 0 sky130_fd_pr__nfet_01v8 w=224 l=4 nf=32 ad=69.44 as=36.96 pd=467.84 ps=234.56
+xswitch5 replica_drain vdd tail5_replica 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=1.0416 as=0.5544 pd=7.34 ps=3.69
+
 * mixer loads and core current
 xrloadp1 vdd outp 0 sky130_fd_pr__res_high_po w=2.85 l=18
 xrloadp2 vdd outp 0 sky130_fd_pr__res_high_po w=2.85 l=18
@@ -54,19 +60,25 @@ let dac_range_mv = range_mv
 print dac_lsb_mv dac_range_mv dac_dnl_carry_lsb dac_dnl_max_lsb dac_monotonic
 print dac_total_ua dac_total_spread_na
 
-* headroom with every bit on the lower output
+* headroom with every bit on the lower output, from node voltages so that it reads the
+* extraction as well; a sink's vdsat is the diode's, at the same gate voltage and unit size,
+* and switch 5's is that of its replica, once the replica's drain is set to OUTP's voltage
 alter vcode dc = 63
 op
+let outp_v = v(outp)
+alter vreplica dc = $&outp_v
+op
 let dac_outp_v = v(outp)
-let margin0 = @m.xdac.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
-let margin1 = @m.xdac.xtail1.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin2 = @m.xdac.xtail2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
-let margin3 = @m.xdac.xtail3.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail3.msky130_fd_pr__nfet_01v8[vdsat]
-let margin4 = @m.xdac.xtail4.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail4.msky130_fd_pr__nfet_01v8[vdsat]
-let margin5 = @m.xdac.xtail5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail5.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_unit = @m.xdiode.msky130_fd_pr__nfet_01v8[vdsat]
+let margin0 = v(xdac.tail0) - vdsat_unit
+let margin1 = v(xdac.tail1) - vdsat_unit
+let margin2 = v(xdac.tail2) - vdsat_unit
+let margin3 = v(xdac.tail3) - vdsat_unit
+let margin4 = v(xdac.tail4) - vdsat_unit
+let margin5 = v(xdac.tail5) - vdsat_unit
 compose margins values $&margin0 $&margin1 $&margin2 $&margin3 $&margin4 $&margin5
 let dac_tail_margin_min_mv = 1000 * vecmin(margins)
-let dac_switch5_margin_mv = 1000 * (@m.xdac.xsteerp5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xsteerp5.msky130_fd_pr__nfet_01v8[vdsat])
+let dac_switch5_margin_mv = 1000 * (v(outp) - v(xdac.tail5) - @m.xswitch5.msky130_fd_pr__nfet_01v8[vdsat])
 print dac_outp_v dac_tail_margin_min_mv dac_switch5_margin_mv
 .endc
 .end

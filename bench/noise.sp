@@ -2,6 +2,7 @@ lemixtrim noise estimate
 .include ../netlist/lemixtrim_core.spice
 .include ../netlist/lemixtrim_bias.spice
 .include ../netlist/lemixtrim_dac.spice
+.include noise_parts.spice
 .param lo_hold=0.3
 
 vsupply vdd 0 {vdd}
@@ -40,8 +41,11 @@ ehalfp_b srcp_b 0 emf 0 0.5
 ehalfn_b srcn_b 0 emf 0 -0.5
 rsp_b srcp_b pin_rfp_b 50
 rsn_b srcn_b pin_rfn_b 50
-rpin_lop_b pin_lop_b 0 50
-rpin_lon_b pin_lon_b 0 50
+vlo_b emflo_b 0 dc 0 ac 0
+elop_b srclop_b 0 emflo_b 0 0.5
+elon_b srclon_b 0 emflo_b 0 -0.5
+rpin_lop_b srclop_b pin_lop_b 50
+rpin_lon_b srclon_b pin_lon_b 50
 rhold_pb hold_p glop_b 50
 rhold_nb hold_n glon_b 50
 cloadpb outp_b 0 0.5p
@@ -74,10 +78,37 @@ let load_drop_v = v(vdd_core_a) - v(outp)
 let core_current_a = -i(vcore_a)
 print vcmrf vcmlo load_drop_v core_current_a > noise_op.txt
 
+* the noise parts at the mixer's own levels
+let pair_current = core_current_a / 2
+let load_ohms = load_drop_v / pair_current
+let outp_level = v(outp)
+let pair_level = v(outp) + load_drop_v / 2
+alter vlevel_dn dc = $&outp_level
+alter rload_p_dn resistance = $&load_ohms
+alter rload_n_dn resistance = $&load_ohms
+alter vgate_sw dc = $&vcmlo
+alter itail_sw dc = $&pair_current
+alter vlevel_sw dc = $&pair_level
+alter rsw_p resistance = $&load_ohms
+alter rsw_n resistance = $&load_ohms
+
 * input network loss at 2.41 GHz, copy b
 ac lin 1 2.41g 2.41g
 let k_gate_rf = abs(v(grfp_b) - v(grfn_b))
 print k_gate_rf > noise_rf.txt
+
+* lo at the gates per unit of differential emf at 2.4 GHz, copy b with its holds open
+alter vin acmag=0
+alter vlo_b acmag=1
+alter rhold_pb resistance=1e12
+alter rhold_nb resistance=1e12
+ac lin 1 2.4g 2.4g
+let k_gate_lo = abs(v(glop_b) - v(glon_b))
+print k_gate_lo > noise_lo.txt
+alter vlo_b acmag=0
+alter rhold_pb resistance=50
+alter rhold_nb resistance=50
+alter vin acmag=1
 
 * held-quad gain at the if and at 100 MHz, copy a
 ac lin 1 10meg 10meg
@@ -96,5 +127,20 @@ print onoise_if > noise_out.txt
 noise v(outp, outn) vin lin 1 100meg 100meg
 let onoise_high = onoise_spectrum
 print onoise_high > noise_out_high.txt
+
+* the dac's own output noise at midscale, and one switching pair's input-referred noise, both
+* at the if and at 100 MHz so the flicker parts can be split off
+noise v(outp_dn, outn_dn) vprobe_dn lin 1 10meg 10meg
+let dac_noise_if = onoise_spectrum
+print dac_noise_if > noise_dac.txt
+noise v(outp_dn, outn_dn) vprobe_dn lin 1 100meg 100meg
+let dac_noise_high = onoise_spectrum
+print dac_noise_high > noise_dac_high.txt
+noise v(drainp_sw, drainn_sw) vin_sw lin 1 10meg 10meg
+let pair_noise_if = inoise_spectrum
+print pair_noise_if > noise_pair.txt
+noise v(drainp_sw, drainn_sw) vin_sw lin 1 100meg 100meg
+let pair_noise_high = inoise_spectrum
+print pair_noise_high > noise_pair_high.txt
 .endc
 .end

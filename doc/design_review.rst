@@ -29,13 +29,14 @@ through it at the worst corner. Each finding below has the test or run that cove
      - A tail ratio halved in the core costs only 1.6 to 3 dB, so a 7 dB design passes the 6 dB
        row with it, and a fault in the core stops acting once the core is extracted.
      - high
-     - The gain fault is planted in the bias block, which stays schematic, as a tail reference
-       diode sized like a tail (ratio 1 instead of 40).
+     - The gain fault is planted in the bias block as a tail reference diode sized like a tail
+       (ratio 1 instead of 40). Since the bias block is drawn, the patch changes both its
+       netlist and its layout script, and ``make gds`` rebuilds the fault's GDS, so the slip
+       reaches the extraction that is simulated.
      - The ``tail_reference_ratio`` fault against spec:conversion_gain_typ, and the same patch as
        ``tail_reference_ratio_model`` against the project row model_conversion_gain, so the
        model's Gm falls with the transistors' gain. The faults check of ``signoff run
-       signoff/lemixtrim.toml`` caught them at -31.4 dB at tt and at -21.4 to -25.5 dB over the
-       corners.
+       signoff/lemixtrim.toml`` reports the figures under each fault.
    * - 3
      - The search compared its final code with code + 1 even at code 63, which is no 6-bit code,
        so a crossed DAC or an offset beyond the range crashed the search or wrapped to code 0.
@@ -130,3 +131,55 @@ through it at the worst corner. Each finding below has the test or run that cove
        with frequency) and ``tests/test_model.py`` (a known white and flicker split through the
        model's noise equation); the noise bench and the model bench on the extracted core at tt,
        ss and ff.
+
+Round 3: the whole macro drawn and the on-chip trim
+---------------------------------------------------
+
+The plan's section on the work beyond the specification was reviewed again. Findings 14, 16 and
+18 concern the on-chip trim and finding 17 the macro's top level, so those steps cover them.
+This step, which draws the bias block and the DAC, covers finding 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 14
+     - The comparator's low-pass sat ahead of its gain, where its kT/C noise alone would push the
+       on-chip trim past the 2 mV limit.
+     - high
+     - The preamp comes first and the low-pass sits at its outputs.
+     - Covered by the on-chip trim step: the comparator bench's noise estimate and the model's
+       on-chip residual over 1000 draws.
+   * - 15
+     - The CI baseline was a paper figure, and the DAC-crossed fault reran the 30-sample trim
+       row at every corner.
+     - high
+     - Every bench was timed at tt without and with each drawn block before its layout key was
+       set, and the clean-clone CI time is recorded. The DAC-crossed fault aims at the project
+       row trim_direction, one op run a corner.
+     - The timing table of the README and its CI time; the ``dac_crossed`` fault of
+       signoff/lemixtrim.toml against spec:trim_direction. The on-chip trim's short CI set and
+       its make target come with that step.
+   * - 16
+     - Settling after the reset to midscale and the exchange did not close at ss.
+     - medium
+     - An idle clock after each jump, and a low-pass of at most 1.2 ns.
+     - Covered by the on-chip trim step: the comparator bench and the on-chip trim bench at ss,
+       and the controller's bench counting clocks.
+   * - 17
+     - With the top cell drawn, benches that open the macro could simulate schematic leaves.
+     - medium
+     - One ``signoff sim`` of the noise and mixer benches settles what signoff hands each bench.
+     - Covered by the top-level step. In this step every leaf is listed with its layout and the
+       notes of ``signoff run signoff/lemixtrim.toml`` name no block as simulated from its
+       netlist.
+   * - 18
+     - The on-chip trim bench drove the macro's pins straight from d_cosim bridges.
+     - low
+     - Kit sky130hd buffers at transistor level between the bridges and the pins.
+     - Covered by the on-chip trim step: the on-chip trim bench's netlist, read.

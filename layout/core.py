@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 import gdstk
 
@@ -7,7 +6,7 @@ import row_gm
 import row_load
 import row_quad
 import row_tails
-from parts import LAYER, box, label, ptap, via
+from parts import LAYER, box, label, ptap, via, write_block
 
 # bottom up, current flowing from vss to vdd
 ROWS = (row_tails, row_gm, row_quad, row_load)
@@ -111,14 +110,5 @@ def draw(library):
     return core
 
 
-def main(path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    core = draw(library)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = core.bounding_box()
-    print(f"wrote {path}: lemixtrim_core, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_block(draw, sys.argv[1])

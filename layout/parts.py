@@ -1,4 +1,4 @@
-import math
+from pathlib import Path
 
 import gdstk
 
@@ -142,7 +142,8 @@ def mos(cell, x0, y0, width, length, fingers):
         box(cell, "li", x - CONTACT / 2, y0 - 0.02, x + CONTACT / 2, y0 + width + 0.02)
         cuts(cell, "licon", x - CONTACT / 2, y0 + 0.06, x + CONTACT / 2, y0 + width - 0.06)
         box(cell, "met1", x - 0.115, y0, x + 0.115, y0 + width)
-        cuts(cell, "mcon", x - CONTACT / 2, y0 + 0.03, x + CONTACT / 2, y0 + width - 0.03)
+        # the column's met1 is only 0.03 um wider than an mcon, so its ends need 0.06 um
+        cuts(cell, "mcon", x - CONTACT / 2, y0 + 0.06, x + CONTACT / 2, y0 + width - 0.06)
 
     gates = []
     for index in range(fingers):
@@ -169,16 +170,21 @@ def gate_bar(cell, x0, x1, y, contacts_from=None, contacts_to=None):
     return (start, y + 0.08, stop, y + 0.25)
 
 
-def ptap(cell, x0, y0, x1, y1, metal=True):
-    """p+ substrate tap strip with li, and met1 over it unless metal is False."""
+def tap(cell, implant, x0, y0, x1, y1, metal=True):
+    """Tap strip on psdm or nsdm with li, and met1 over it unless metal is False."""
     box(cell, "tap", x0, y0, x1, y1)
-    box(cell, "psdm", x0 - IMPLANT_OVER_DIFF, y0 - IMPLANT_OVER_DIFF,
+    box(cell, implant, x0 - IMPLANT_OVER_DIFF, y0 - IMPLANT_OVER_DIFF,
         x1 + IMPLANT_OVER_DIFF, y1 + IMPLANT_OVER_DIFF)
     box(cell, "li", x0, y0, x1, y1)
     cuts(cell, "licon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
     if metal:
         box(cell, "met1", x0, y0, x1, y1)
         cuts(cell, "mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+
+
+def ptap(cell, x0, y0, x1, y1, metal=True):
+    """p+ substrate tap strip."""
+    tap(cell, "psdm", x0, y0, x1, y1, metal)
 
 
 def resistor(cell, x_centre, y0, width, length):
@@ -217,3 +223,70 @@ def resistor(cell, x_centre, y0, width, length):
         cuts(cell, "mcon", x_centre - metal_half + 0.03, m_y0 + 0.03, x_centre + metal_half - 0.03,
              m_y1 - 0.03)
     return heads
+
+
+# layers and rules above met3, and the n-well, for the bias block's pmos and mim capacitors
+LAYER.update({"nwell": (64, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)})
+LABEL["met4"] = (71, 5)
+PIN["met4"] = (71, 16)
+CUT["via3"] = (0.20, 0.20)
+VIA_BELOW["via3"] = "met3"
+VIA_ABOVE["via3"] = "met4"
+VIA_ENCLOSURE["via3"] = (0.09, 0.09)
+METAL_WIDTH["met4"] = 0.30
+
+NWELL_OVER_DIFF = 0.18
+
+# mim: met3 plate past the capm, via3 field inset from the capm, met4 over the field
+MIM_PLATE = 0.2
+MIM_CUT_INSET = 0.26
+MIM_TOP_INSET = 0.195
+
+
+def pmos(cell, x0, y0, width, length, fingers):
+    """PMOS fingers as mos draws them, on p implant, in an n-well 0.18 um past the diffusion."""
+    scratch = gdstk.Cell("pmos")
+    device = mos(scratch, x0, y0, width, length, fingers)
+    nsdm = LAYER["nsdm"]
+    for polygon in scratch.polygons:
+        if (polygon.layer, polygon.datatype) != nsdm:
+            cell.add(polygon)
+    x1, y1 = device["x1"], device["y1"]
+    box(cell, "psdm", x0 - IMPLANT_OVER_DIFF, y0 - IMPLANT_OVER_DIFF, x1 + IMPLANT_OVER_DIFF,
+        y1 + IMPLANT_OVER_DIFF)
+    box(cell, "nwell", x0 - NWELL_OVER_DIFF, y0 - NWELL_OVER_DIFF, x1 + NWELL_OVER_DIFF,
+        y1 + NWELL_OVER_DIFF)
+    return device
+
+
+def ntap(cell, x0, y0, x1, y1, metal=True):
+    """n+ tap strip in its own n-well."""
+    tap(cell, "nsdm", x0, y0, x1, y1, metal)
+    box(cell, "nwell", x0 - NWELL_OVER_DIFF, y0 - NWELL_OVER_DIFF,
+        x1 + NWELL_OVER_DIFF, y1 + NWELL_OVER_DIFF)
+
+
+def mim(cell, x0, y0, width, length):
+    """sky130_fd_pr__cap_mim_m3_1 with its capm exactly width x length from (x0, y0).
+
+    The met3 bottom plate runs 0.2 um past the capm, as in the kit's cell, and the top plate
+    is a met4 sheet on a via3 field over the whole capm. Returns the plate and the sheet.
+    """
+    x1, y1 = x0 + width, y0 + length
+    box(cell, "capm", x0, y0, x1, y1)
+    plate = box(cell, "met3", x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE)
+    cuts(cell, "via3", x0 + MIM_CUT_INSET, y0 + MIM_CUT_INSET, x1 - MIM_CUT_INSET,
+         y1 - MIM_CUT_INSET)
+    top = box(cell, "met4", x0 + MIM_TOP_INSET, y0 + MIM_TOP_INSET, x1 - MIM_TOP_INSET,
+              y1 - MIM_TOP_INSET)
+    return plate, top
+
+
+def write_block(draw, path):
+    """Draw one block into a new library, write its GDS and print its size."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = draw(library)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {path}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")

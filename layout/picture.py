@@ -6,7 +6,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH = 1400
+WIDTHS = (1400, 1200, 1000, 800)
+LARGEST_KB = 150
 
 
 def main(gds, png):
@@ -21,11 +22,17 @@ def main(gds, png):
     view.max_hier()
     view.zoom_fit()
 
+    # the widest picture that stays small enough to commit
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
-    size = os.path.getsize(png)
-    print(f"wrote {png}: {WIDTH} x {height} pixels, {size // 1024} KB, from {gds}")
+    for width in WIDTHS:
+        height = int(width * box.height() / box.width())
+        view.save_image(png, width, height)
+        size = os.path.getsize(png)
+        if size <= LARGEST_KB * 1024:
+            print(f"wrote {png}: {width} x {height} pixels, {size // 1024} KB, from {gds}")
+            return
+    raise SystemExit(f"picture: {png} is {size // 1024} KB at {width} pixels wide, over "
+                     f"{LARGEST_KB} KB")
 
 
 if __name__ == "__main__":

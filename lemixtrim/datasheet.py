@@ -17,7 +17,20 @@ TOP_NETLIST = "netlist/lemixtrim.spice"
 MIXER_DECK = "bench/mixer.sp"
 FIXTURE = "bench/fixture.spice"
 TRIM_ALL = "results/trim_all.csv"
-LAYOUT_PICTURE = "doc/layout.png"
+LAYOUT_PICTURE = "doc/layout_core.png"
+
+# the drawn blocks besides the core: configuration, picture and what is drawn in it
+BLOCKS = {
+    "lemixtrim_bias": ("signoff/bias.toml", "doc/layout_bias.png",
+                       "the PMOS mirror interdigitated in one n-well, the NMOS reference, "
+                       "feed and DAC reference diodes in a p-tap ring, the straight resistor "
+                       "segments and the MIM capacitors, with the four Cc along the edge that "
+                       "faces the core"),
+    "lemixtrim_dac": ("signoff/dac.toml", "doc/layout_dac.png",
+                      "the 63 unit sinks and one spare in an array with a dummy ring, each bit "
+                      "placed symmetrically about the array's centre, and the steering pairs with "
+                      "their inverters in one row beside it"),
+}
 
 EXTRACTED_COMMAND = "signoff run signoff/lemixtrim.toml"
 SCHEMATIC_COMMAND = ("signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model"
@@ -568,6 +581,14 @@ class Datasheet:
         self.core_report = read_report(core_report_path)
         check_inputs(self.core_report, core_report_path, self.root)
         self.report_paths = {"extracted": report_path, "core": core_report_path}
+        self.block_reports = {}
+        for cell, (config, picture, _) in BLOCKS.items():
+            path = self.build / "signoff" / Path(config).stem / "report.json"
+            self.block_reports[cell] = read_report(path)
+            check_inputs(self.block_reports[cell], path, self.root)
+            self.report_paths[cell] = path
+            if not (self.root / picture).is_file():
+                raise DatasheetError(f"{self.root / picture}: missing, make layout-png draws it")
 
         self.values = {run.label: read_values(run.spec / "values.csv") for run in self.runs}
         self.core_values = read_values(self.core_folder / "spec" / "values.csv")
@@ -627,7 +648,8 @@ class Datasheet:
             "those reports. Extracted "
             f"figures come from `{EXTRACTED_COMMAND}` (build/signoff/lemixtrim/report.json and its "
             f"spec/ folder), schematic figures from `{SCHEMATIC_COMMAND}` (build/schematic/spec/), "
-            f"the drawn core's checks from `{CORE_COMMAND}` (build/signoff/core/) and the transistor "
+            f"the drawn blocks' checks from `{CORE_COMMAND}` and the runs of signoff/bias.toml "
+            "and signoff/dac.toml (build/signoff/core/, bias/ and dac/) and the transistor "
             f"offset spread from `make trim-all` ({TRIM_ALL}). Limits are read from "
             f"{CONFIG} and the file that it includes, and the pins from {TOP_NETLIST}.",
             "",
@@ -672,25 +694,41 @@ class Datasheet:
             "",
             "### Layout",
             "",
-            f"The core ({self.join_names(drawn)}) holds the transconductor with its split tails "
+            "The core (lemixtrim_core) holds the transconductor with its split tails "
             "and degeneration, the switching quad and the loads. It is drawn as one flat cell of "
             f"{fmt(area['lemixtrim_core.area_um2'], 4)} um2 in four rows, mirrored about one "
             f"vertical axis. In `{CORE_COMMAND}` it {checks}, and its extraction holds "
-            f"{fmt(area['lemixtrim_core.wiring_fF'])} fF of wiring capacitance. "
-            f"{self.cells_phrase(schematic_cells)} not drawn, and every run simulates "
-            f"{'it' if len(schematic_cells) == 1 else 'them'} as schematic.",
+            f"{fmt(area['lemixtrim_core.wiring_fF'])} fF of wiring capacitance.",
             "",
-            "![Layout of the core, from make layout-png](layout.png)",
+            "![Layout of the core, from make layout-png](layout_core.png)",
             "",
         ]
+        for cell, (config, picture, contents) in BLOCKS.items():
+            report = self.block_reports[cell]
+            figures = require(report["figures"], (f"{cell}.area_um2", f"{cell}.wiring_fF"),
+                              self.report_paths[cell])
+            lines += [
+                f"The cell {cell} holds {contents}. It covers "
+                f"{fmt(figures[cell + '.area_um2'], 4)} um2, its extraction holds "
+                f"{fmt(figures[cell + '.wiring_fF'])} fF of wiring capacitance, and in "
+                f"`signoff run {config}` it {self.checks_phrase(report, self.report_paths[cell])}.",
+                "",
+                f"![Layout of {cell}, from make layout-png]({Path(picture).name})",
+                "",
+            ]
+        if schematic_cells:
+            lines += [f"{self.cells_phrase(schematic_cells)} not drawn, and every run simulates "
+                      f"{'it' if len(schematic_cells) == 1 else 'them'} as schematic.", ""]
         return lines
 
     def core_checks(self):
-        path = self.report_paths["core"]
+        return self.checks_phrase(self.core_report, self.report_paths["core"])
+
+    def checks_phrase(self, report, path):
         words = {"drc": "DRC", "lvs": "LVS", "pex": "extraction"}
         passed, failed = [], []
         for check, word in words.items():
-            status = self.core_report["checks"].get(check)
+            status = report["checks"].get(check)
             if status is None:
                 raise DatasheetError(f"{path}: no {check} check")
             (passed if status == "pass" else failed).append(word)
@@ -700,6 +738,12 @@ class Datasheet:
         if failed:
             parts.append(f"fails {self.join_names(failed)}")
         return " and ".join(parts)
+
+    @classmethod
+    def schematic_phrase(cls, names):
+        if not names:
+            return ""
+        return f"{cls.cells_phrase(names)} simulated from the netlist, with no layout extracted. "
 
     @classmethod
     def cells_phrase(cls, names):
@@ -908,14 +952,12 @@ class Datasheet:
             lines[-1] += (f" Rows on signoff/pending at that run: {', '.join(pending)}.")
         lines += [
             "",
-            f"Extracted (extr.) figures come from `{EXTRACTED_COMMAND}`, which simulates the core "
-            "as Magic extracts it from the layout (capacitance only), with the bias block and the "
-            "DAC as schematic and estimated wire loads between the blocks. Schematic (sch.) "
-            f"figures come from `{SCHEMATIC_COMMAND}`, which simulates the core's schematic as LVS "
-            "compares it. A row is judged at the corners that it names, and a row over mismatch "
-            "samples shows its worst sample at each corner. The status is that of the extracted run. "
-            "signoff's own table of that run says \"met on the schematic\" for its rows, because two "
-            "of its three cells are schematic, while the core in it is the extraction.",
+            f"Extracted (extr.) figures come from `{EXTRACTED_COMMAND}`, which simulates the core, "
+            "the bias block and the DAC as Magic extracts them from their layouts (capacitance "
+            "only), with estimated wire loads between the blocks. Schematic (sch.) figures come "
+            f"from `{SCHEMATIC_COMMAND}`, which simulates the blocks' schematics as LVS compares "
+            "them. A row is judged at the corners that it names, and a row over mismatch samples "
+            "shows its worst sample at each corner. The status is that of the extracted run.",
             "",
             *table(header, rows),
             "",
@@ -1086,15 +1128,16 @@ class Datasheet:
             "",
             "The noise figure is an estimate, because ngspice has no periodic noise analysis and "
             "its devices are silent in a transient. The noise bench runs .noise with the quad held "
-            "and adds the switching pairs' noise and both sidebands of the source. It leaves out "
-            "every flicker term, because in the running mixer the quad moves the transconductor's "
-            "and the tails' flicker to the LO. The switches' own flicker at the IF, and the DAC's, "
-            "are not estimated. With all flicker kept, as the held quad sees it, the figure would be "
-            f"{fmt_span(held)} dB.",
+            "and adds the switching pairs' noise and both sidebands of the source. It counts two "
+            "flicker terms that reach the IF without commutation: the DAC's own output noise at "
+            "midscale, and the switching pairs' flicker, which moves the LO's crossings as a "
+            "switch offset does. It leaves out the transconductor's and the tails' flicker, which "
+            "the quad moves to the LO in the running mixer, and the part of it that mismatch "
+            "leaves at the IF. With the held run's flicker kept as the held quad sees it, the "
+            f"figure would be {fmt_span(held)} dB.",
             "",
-            f"{self.cells_phrase(schematic_cells)} simulated from the netlist, with no layout "
-            "extracted, and the wire loads between the blocks are estimates. The extraction of the "
-            "core holds capacitance only. IIP2 comes from the model, and sign-off runs no two-tone "
+            f"{self.schematic_phrase(schematic_cells)}The wire loads between the blocks are "
+            "estimates until the top level is drawn, and the extractions hold capacitance only. IIP2 comes from the model, and sign-off runs no two-tone "
             "transistor run. One such run outside sign-off, with a known load imbalance placed in "
             "the bench, is recorded with the model's figure for the same imbalance in the Model "
             "section of the project's description.",

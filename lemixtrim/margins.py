@@ -18,13 +18,22 @@ def saves(devices):
 
 
 def replica(devices):
-    """The pmos that feeds the replica stack: its drain is VCMLO."""
+    """Fingers of the pmos that feeds the replica stack, with VCMLO on either channel end."""
     found = [device for device in devices
              if device.group == "bias" and device.model.endswith("pfet_01v8")
-             and device.drain == "xbias.vcmlo"]
-    if len(found) != 1:
-        raise NetlistError(f"expected one replica pmos on xbias.vcmlo, found {len(found)}")
-    return found[0]
+             and "xbias.vcmlo" in (device.drain, device.source)]
+    if not found:
+        raise NetlistError("no replica pmos on xbias.vcmlo")
+    gates = sorted({device.gate for device in found})
+    if len(gates) != 1:
+        raise NetlistError(f"pmos devices with gates {', '.join(gates)} all feed xbias.vcmlo")
+    return found
+
+
+def current(fingers, scale):
+    """Sum of the fingers' drain currents, as one ngspice expression."""
+    terms = " + ".join(f"abs({finger.parameter('id')})" for finger in fingers)
+    return f"({terms}) * {scale:.9g}"
 
 
 def summary(devices, lowest):

@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from lemixtrim.noise_post import BOLTZMANN, SOURCE_OHMS, split_flicker, switching_noise
+from lemixtrim.noise_post import (BOLTZMANN, SOURCE_OHMS, excess_flicker, split_flicker,
+                                  switch_flicker_noise, switching_noise)
 
 
 class ModelError(ValueError):
@@ -173,11 +174,21 @@ def noise_figure(values, temp_c):
     # switching pairs, at the lo amplitude and load that the block runs measured
     switches = switching_noise(kt, values["load_drop_v"] / values["load_ohms"],
                                values["lo_gate_v"], values["load_ohms"])
-    total = source + device + switches
+
+    # flicker that reaches the if without commutation: the dac's, and the switches' through
+    # the model's own steering slope
+    dac_flicker = excess_flicker(values["dac_noise_if"] ** 2, values["dac_noise_high"] ** 2)
+    _, pair_flicker = split_flicker(values["pair_noise_if"] ** 2, values["pair_noise_high"] ** 2,
+                                    1.0, 1.0)
+    switch_flicker = switch_flicker_noise(values["load_drop_v"], values["steering_slope"],
+                                          pair_flicker)
+    total = source + device + switches + dac_flicker + switch_flicker
     return {
         "nf_dsb_db": 10 * math.log10(total / source),
         "noise_white_v2_hz": white,
         "noise_flicker_v2_hz": flicker,
+        "noise_dac_v2_hz": values["dac_noise_if"] ** 2,
+        "noise_switch_flicker_v2_hz": switch_flicker,
     }
 
 

@@ -19,6 +19,7 @@ from lemixtrim.session import Session, SimulationError
 from lemixtrim.tones import MeasurementError as ToneError
 
 MIXER_DECK = ROOT / "bench" / "mixer.sp"
+NOISE_PARTS = ROOT / "bench" / "noise_parts.spice"
 TRIM_ALL = ROOT / "results" / "trim_all.csv"
 
 BITS = 6
@@ -125,6 +126,8 @@ def block_deck(header, netlist, top):
         "elobn lobn 0 emflo 0 -0.5",
         "rlobp lobp lop_b 50",
         "rlobn lobn lon_b 50",
+        "",
+        f'.include "{NOISE_PARTS}"',
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -254,9 +257,34 @@ def ac_point(frequency, expressions):
     return commands, list(expressions)
 
 
+def parts_noise(session, values, common_modes, f_if):
+    """The dac's output noise and one switching pair's input noise, at the macro's levels."""
+    load = model.load_resistance(values["outp_base"], values["outp_probe"], PROBE_A)
+    pair_current = values["drop_v"] / load
+    session.run([
+        f"alter vlevel_dn dc={values['outp_base']:.9g}",
+        f"alter rload_p_dn resistance={load:.9g}",
+        f"alter rload_n_dn resistance={load:.9g}",
+        f"alter vgate_sw dc={common_modes['vcmlo_open']:.9g}",
+        f"alter itail_sw dc={pair_current:.9g}",
+        f"alter vlevel_sw dc={values['outp_base'] + values['drop_v'] / 2:.9g}",
+        f"alter rsw_p resistance={load:.9g}",
+        f"alter rsw_n resistance={load:.9g}",
+    ])
+    found = {}
+    for label, frequency in (("if", f_if), ("high", HIGH_HZ)):
+        found.update(session.run([
+            f"noise v(outp_dn, outn_dn) vprobe_dn lin 1 {frequency:g} {frequency:g}",
+            f"let dac_noise_{label} = onoise_spectrum", f"print dac_noise_{label}",
+            f"noise v(drainp_sw, drainn_sw) vin_sw lin 1 {frequency:g} {frequency:g}",
+            f"let pair_noise_{label} = inoise_spectrum", f"print pair_noise_{label}",
+        ], [f"dac_noise_{label}", f"pair_noise_{label}"]))
+    return found
+
+
 def block_runs(session, folder, lo_amp, flo, f_if):
     values = {}
-    settle_holds(session)
+    common_modes = settle_holds(session)
 
     # dc: offset at codes 32 and 31, and a known current into outp
     names = ["offset_32", "drop_v"]
@@ -309,6 +337,8 @@ def block_runs(session, folder, lo_amp, flo, f_if):
             f"noise v(outp, outn) vin lin 1 {frequency:g} {frequency:g}",
             f"let onoise_{label} = onoise_spectrum", f"print onoise_{label}",
         ], [f"onoise_{label}"]))
+
+    values.update(parts_noise(session, values, common_modes, f_if))
 
     # lo difference swept at two gate differences, then the gate difference swept
     folder = Path(folder)
@@ -373,13 +403,16 @@ def gain_model(values, sweeps, lo_amp, flo, f_if):
     return figures, gain, commutation
 
 
-def noise_model(values, gain_from_gate, temp_c):
+def noise_model(values, gain_from_gate, temp_c, commutation):
     load = model.load_resistance(values["outp_base"], values["outp_probe"], PROBE_A)
     inputs = dict(values)
     inputs.update(load_ohms=load, load_drop_v=values["drop_v"],
-                  conversion_from_emf=gain_from_gate * values["k_in_emf"])
+                  conversion_from_emf=gain_from_gate * values["k_in_emf"],
+                  steering_slope=commutation.slope(values["lo_gate_v"]))
     figures = model.noise_figure(inputs, temp_c)
-    return {"rl_kohm": load / 1e3, "nf_dsb_db": figures["nf_dsb_db"]}
+    return {"rl_kohm": load / 1e3, "nf_dsb_db": figures["nf_dsb_db"],
+            "noise_dac_nv": math.sqrt(figures["noise_dac_v2_hz"]) * 1e9,
+            "noise_switch_flicker_nv": math.sqrt(figures["noise_switch_flicker_v2_hz"]) * 1e9}
 
 
 def mismatch_model(values, sweeps, commutation, gain, netlist, corner, draws=DRAWS):
@@ -463,7 +496,7 @@ def run(header, netlist, folder, top=TOP, corner="tt", temp_c=27.0, ngspice="ngs
     figures["cg_error_db"] = abs(figures["cg_db"] - figures["cg_transient_db"])
 
     return estimate(figures, {
-        "noise": lambda: noise_model(values, gain / values["k_in"], temp_c),
+        "noise": lambda: noise_model(values, gain / values["k_in"], temp_c, commutation),
         "offset and iip2": lambda: mismatch_model(values, sweeps, commutation, gain, netlist,
                                                   corner),
     })

@@ -19,6 +19,11 @@ FILES = {
     "noise_high.txt": ("gain_held_high",),
     "noise_out.txt": ("onoise_if",),
     "noise_out_high.txt": ("onoise_high",),
+    "noise_lo.txt": ("k_gate_lo",),
+    "noise_dac.txt": ("dac_noise_if",),
+    "noise_dac_high.txt": ("dac_noise_high",),
+    "noise_pair.txt": ("pair_noise_if",),
+    "noise_pair_high.txt": ("pair_noise_high",),
 }
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -71,6 +76,26 @@ def split_flicker(output_if, output_high, gain_if, gain_high, f_if=IF_HZ, f_high
     return white, flicker
 
 
+def excess_flicker(spectrum_if, spectrum_high, f_if=IF_HZ, f_high=HIGH_HZ):
+    """Flicker at f_if of a spectrum with no pole, from its fall between the two frequencies.
+
+    A spectrum that does not fall, such as the dac's, whose switch gates couple their drivers'
+    white noise into the outputs, has no flicker above its floor and gives zero.
+    """
+    if not 0 < f_if < f_high:
+        raise NoiseError(f"frequencies must rise: {f_if} then {f_high}")
+    return max(0.0, (spectrum_if - spectrum_high) * f_high / (f_high - f_if))
+
+
+def switch_flicker_noise(load_drop_v, steering_slope, pair_flicker):
+    """Output noise at the if of both pairs' flicker, which moves the lo's crossings.
+
+    A pair's gate-referred voltage reaches the output as a switch offset does, through the
+    steering slope and the load drop, and the two pairs add in power.
+    """
+    return 2 * (load_drop_v * steering_slope) ** 2 * pair_flicker
+
+
 def switching_noise(kt, pair_current, lo_peak_v, load_ohms):
     """Output noise of both switching pairs, 16 kT gamma I / (pi A) each, into the load."""
     return 2 * 16 * kt * GAMMA * pair_current / (math.pi * lo_peak_v) * load_ohms ** 2
@@ -80,7 +105,8 @@ def estimate(values, temp_c):
     """DSB noise figure of the switching mixer from a held-quad .noise run."""
     kt = BOLTZMANN * (temp_c + 273.15)
     for name in ("gain_held", "gain_held_high", "k_gate_if", "k_gate_rf", "onoise_if",
-                 "onoise_high", "core_current_a", "load_drop_v"):
+                 "onoise_high", "core_current_a", "load_drop_v", "k_gate_lo", "dac_noise_if",
+                 "dac_noise_high", "pair_noise_if", "pair_noise_high"):
         if values[name] <= 0:
             raise NoiseError(f"{name} must be positive, got {values[name]}")
 
@@ -97,20 +123,33 @@ def estimate(values, temp_c):
     source_mixed = 2 * (2 / math.pi) ** 2 * (gain_gate * values["k_gate_rf"]) ** 2 * 4 * kt * SOURCE_OHMS
 
     pair_current = values["core_current_a"] / 2
-    switches = switching_noise(kt, pair_current, LO_PEAK_DIFFERENTIAL_V,
-                               values["load_drop_v"] / pair_current)
+    lo_gate_v = LO_PEAK_DIFFERENTIAL_V * values["k_gate_lo"]
+    switches = switching_noise(kt, pair_current, lo_gate_v, values["load_drop_v"] / pair_current)
 
-    # the quad moves the transconductor's and the tails' flicker to the lo. the switches' own
-    # flicker at the if is not estimated, so every flicker term is left out and only the held
-    # figure keeps them
-    total = source_mixed + device + switches
+    # the dac's white noise is in the held run's white part already, its flicker is not
+    dac_total = values["dac_noise_if"] ** 2
+    dac_flicker = excess_flicker(dac_total, values["dac_noise_high"] ** 2)
+
+    # a sine lo of peak a at the gates steers with a mean slope of 2/(pi a)
+    _, pair_flicker = split_flicker(values["pair_noise_if"] ** 2,
+                                    values["pair_noise_high"] ** 2, 1.0, 1.0)
+    switch_flicker = switch_flicker_noise(values["load_drop_v"], 2 / (math.pi * lo_gate_v),
+                                          pair_flicker)
+
+    # the quad moves the transconductor's and the tails' flicker to the lo, so the held run's
+    # flicker is left out and only the held figure keeps it
+    total = source_mixed + device + switches + dac_flicker + switch_flicker
     return {
         "nf_dsb_db": 10 * math.log10(total / source_mixed),
-        "nf_dsb_held_db": 10 * math.log10((total + flicker) / source_mixed),
+        "nf_dsb_held_db": 10 * math.log10((total - dac_flicker + flicker) / source_mixed),
         "noise_device_share": device / total,
         "noise_switch_share": switches / total,
+        "noise_switch_flicker_share": switch_flicker / total,
+        "noise_dac_share": dac_total / total,
+        "noise_dac_flicker_share": dac_flicker / total,
         "noise_source_share": source_mixed / total,
         "noise_flicker_held_share": flicker / (white + flicker),
+        "lo_gate_v": lo_gate_v,
     }
 
 

@@ -33,10 +33,12 @@ def operating_point(devices):
         terms = " + ".join(f"abs({device.parameter(parameter)})" for device in chosen)
         return f"({terms}) * {scale:g}"
 
+    # an extracted diode is 22 fingers, each with NDAC on either channel end
     diode = [device for device in devices
-             if device.group == "bias" and device.drain == device.gate == "ndac"]
-    if len(diode) != 1:
-        raise NetlistError(f"expected one ndac diode in the bias block, found {len(diode)}")
+             if device.group == "bias" and device.gate == "ndac"
+             and "ndac" in (device.drain, device.source)]
+    if not diode:
+        raise NetlistError("no ndac diode in the bias block")
     feed = margins.replica(devices)
     figures = {
         "op_tail_p_ua": total("id", 1e6, "tail", channel="xcore.sp"),
@@ -49,13 +51,29 @@ def operating_point(devices):
         "op_vcmrf_v": "v(xdut.xbias.vcmrf)",
         "op_vcmlo_v": "v(xdut.xbias.vcmlo)",
         "op_supply_ma": "-i(vsupply) * 1000",
-        "replica_ua": f"abs({feed.parameter('id')}) * 1e6",
-        "op_dac_unit_ua": f"abs({diode[0].parameter('id')}) * 1e6 / {DAC_DIODE_UNITS}",
+        "replica_ua": margins.current(feed, 1e6),
+        "op_dac_unit_ua": margins.current(diode, 1e6 / DAC_DIODE_UNITS),
     }
     commands = ["op"]
     for name, expression in figures.items():
         commands += [f"let {name} = {expression}", f"print {name}"]
     return commands, list(figures)
+
+
+def trim_span(supply, bits=trim.BITS):
+    """Outputs at codes 63 and 0 with the lo at rest, then the pins back at midscale.
+
+    The search assumes that a higher code lowers V(OUTP) - V(OUTN), so the span (code 0 less
+    code 63) is positive in a working macro and negative where the dac's outputs are crossed.
+    """
+    commands = [
+        *(f"alter vtrim{bit} dc={supply:.9g}" for bit in range(bits)),
+        "op", "let offset_top_mv = (v(outp)-v(outn))*1000", "print offset_top_mv",
+        *(f"alter vtrim{bit} dc=0" for bit in range(bits)),
+        "op", "let offset_bottom_mv = (v(outp)-v(outn))*1000", "print offset_bottom_mv",
+        f"alter vtrim{bits - 1} dc={supply:.9g}",
+    ]
+    return commands, ["offset_top_mv", "offset_bottom_mv"]
 
 
 def cycle_margins(devices):
@@ -77,6 +95,11 @@ def run(header, netlist, folder, top=TOP, fixture=FIXTURE, ngspice="ngspice"):
     with Session(deck, ngspice, log=folder / "op.log") as session:
         commands, names = operating_point(devices)
         figures = session.run(commands, names)
+
+        supply = session.run(["let supply_v = v(vdd)", "print supply_v"], ["supply_v"])
+        commands, names = trim_span(supply["supply_v"])
+        ends = session.run(commands, names)
+        figures["trim_span_mv"] = ends["offset_bottom_mv"] - ends["offset_top_mv"]
 
         commands, names = cycle_margins(devices)
         lowest = session.run(commands, names)

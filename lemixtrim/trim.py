@@ -118,8 +118,9 @@ def run(header, netlist, folder, top=TOP, fixture=FIXTURE, drift=False, devices=
         probes = {name: ("min", expression) for name, expression in margins.probes(devices).items()}
         if devices:
             feed = margins.replica(devices)
-            session.run(["save all " + " ".join(margins.saves(devices) + [feed.parameter("id")])])
-            probes["replica_ua"] = ("avg", f"abs({feed.parameter('id')}) * 1e6")
+            session.run(["save all " + " ".join(margins.saves(devices)
+                                                + [finger.parameter("id") for finger in feed])])
+            probes["replica_ua"] = ("avg", margins.current(feed, 1e6))
         offsets = []
         lowest = {}
         replica_ua = []

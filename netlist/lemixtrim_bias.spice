@@ -1,42 +1,57 @@
 .subckt lemixtrim_bias VDD VSS IREF RFP RFN LOP LON GRFP GRFN GLOP GLON NBIAS NDAC
 
-* tail reference, one 7 um finger against 40 in each tail, widest width bin
-xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* junctions as drawn, a column shared by two fingers split between them
 
-* nbias filter, corner near 20 MHz
+* tail reference, one 7 um finger against 40 in each tail, widest width bin, on its own
+* diffusion between the two feed fingers
+xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+
+* nbias filter, corner near 20 mhz
 xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* 20 uA into the pmos mirror, two reference fingers
-xmn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* 20 ua into the pmos mirror, two reference fingers, one each side of xmref on its own
+* diffusion, so two devices: nf=2 would model a shared drain and reads 0.4 % high at ss
+xmn1a PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
+xmn1b PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
+xdref1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
+xdref2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
 
-* pmos mirror at w/l 128 for about 0.1 V of vdsat, since xmp1 keeps only 0.2 V of drain room
-* at 1.62 V; l=2 holds the replica current within 5 % while that room swings by 0.35 V
-xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+* pmos mirror at w/l 128 for about 0.1 v of vdsat, since xmp1 keeps only 0.2 v of drain room
+* at 1.62 v; l=2 holds the replica current within 5 % while that room swings by 0.35 v;
+* finger pairs in a b c b a units over two rows, so the three outputs share one centroid
+xmp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=42.24 as=42.24 pd=266.56 ps=266.56
+xdp1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.48 as=1.32 pd=16.62 ps=8.33
+xdp2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.48 as=1.32 pd=16.62 ps=8.33
+xdp3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.48 as=1.32 pd=16.62 ps=8.33
+xdp4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.48 as=1.32 pd=16.62 ps=8.33
 
-* replica stack near 20 uA, r_lo sets vcmlo about 0.24 V above vcmrf
-xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+* replica stack near 20 ua, r_lo sets vcmlo about 0.24 v above vcmrf
+xmp1 VCMLO PD VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=42.24 as=42.24 pd=266.56 ps=266.56
 xrlo VCMLO VCMRF VSS sky130_fd_pr__res_high_po w=0.69 l=24
-xmrep VCMRF VCMRF VT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmrep VCMRF VCMRF VT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.992 as=0.992 pd=7.02 ps=7.02
 xrtail VT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34
 
-* common-mode decoupling
+* common-mode decoupling, over the pmos mirror
 xcrf VCMRF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xclo VCMLO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* dac reference, 22 units of 7 um by 4 um at 10 uA
-xmp2 NDAC PD VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-xmdac NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=154 l=4 nf=22 ad=22.33 as=24.36 pd=160.4 ps=175
+* dac reference, 22 units of 7 um by 4 um at 10 ua, a dummy at each end of its row
+xmp2 NDAC PD VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=21.12 as=21.12 pd=133.28 ps=133.28
+xmdac NDAC NDAC VSS VSS sky130_fd_pr__nfet_01v8 w=154 l=4 nf=22 ad=25.41 as=25.41 pd=161.26 ps=161.26
+xddac1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
+xddac2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
 
-* rf coupling, 2 pF against about 0.1 pF of gate
-xccrp RFP GRFP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xccrn RFN GRFN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* rf coupling, 2 pf against about 0.1 pf of gate; top plate on the gate, since the met3
+* bottom plate carries the larger parasitic to the substrate and the 50 ohm pin drives it
+xccrp GRFP RFP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xccrn GRFN RFN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrbrp VCMRF GRFP VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xrbrn VCMRF GRFN VSS sky130_fd_pr__res_high_po w=0.69 l=20
 
-* lo coupling
-xcclp LOP GLOP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xccln LON GLON sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* lo coupling, as the rf
+xcclp GLOP LOP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xccln GLON LON sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrblp VCMLO GLOP VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xrbln VCMLO GLON VSS sky130_fd_pr__res_high_po w=0.69 l=20
 

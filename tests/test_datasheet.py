@@ -452,6 +452,12 @@ def make_build(folder):
     write_report(folder / "signoff" / "core" / "report.json", core["rows"],
                  {"lemixtrim_core.area_um2": 7992.3, "lemixtrim_core.wiring_fF": 379.2},
                  checks=("drc", "lvs", "pex"))
+    for cell, area, wiring in (("lemixtrim_bias", 11636.2, 1111.2), ("lemixtrim_dac", 5210.2, 545.6)):
+        config_path = datasheet.BLOCKS[cell][0]
+        block = datasheet.read_configuration(ROOT, config_path)
+        write_report(folder / "signoff" / Path(config_path).stem / "report.json", block["rows"],
+                     {f"{cell}.area_um2": area, f"{cell}.wiring_fF": wiring},
+                     checks=("drc", "lvs", "pex"))
     write(folder / "signoff" / "core" / "spec" / "values.csv", [
         "row,where,value,unit,netlist",
         *(f"core_conversion_gain,{corner},{shifted(7.0, 'extracted', corner):.6g},dB,layout"
@@ -576,6 +582,8 @@ def test_missing_model_logs_stop_the_run(generated, tmp_path, capsys):
     ("signoff/lemixtrim/spec/drift/ss_sample_2/command.log",
      lambda text: text.replace("= 31", "= nan"), "not finite"),
     ("signoff/core/report.json", lambda text: text[:-3], "not JSON"),
+    ("signoff/dac/report.json", lambda text: text.replace("lemixtrim_dac.wiring_fF", "wiring"),
+     "lemixtrim_dac.wiring_fF"),
     ("schematic/spec/values.csv",
      lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("bandwidth,ss")),
      "no values of row bandwidth at ss"),
@@ -588,3 +596,12 @@ def test_broken_inputs_stop_the_run(generated, tmp_path, path, edit, message):
     target.write_text(edit(target.read_text()))
     with pytest.raises(DatasheetError, match=message):
         datasheet.generate(ROOT, copy, tmp_path / "out", plots=False)
+
+
+def test_every_drawn_block_is_shown_with_its_area(generated):
+    _, _, text = generated
+    for picture in ("layout_core.png", "layout_bias.png", "layout_dac.png"):
+        assert f"]({picture})" in text
+    assert "It covers 11636 um2" in text
+    assert "546 fF of wiring capacitance" in text
+    assert "as schematic" not in text

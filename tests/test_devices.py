@@ -120,10 +120,28 @@ def test_summary_with_a_device_unmeasured_fails():
         margins.summary(SET, {"t1": 0.3, "g1": 0.25, "q1": 0.2, "b1": 0.1})
 
 
-def test_replica_must_be_unique():
-    twin = [device("p1", "bias"), device("p2", "bias")]
-    twin = [Device(d.path, "sky130_fd_pr__pfet_01v8", "xbias.vcmlo", "g", "vdd", "vdd", "bias")
-            for d in twin]
+def pfet(path, drain, gate, source):
+    return Device(path, "sky130_fd_pr__pfet_01v8", drain, gate, source, "vdd", "bias")
 
-    with pytest.raises(NetlistError, match="found 2"):
+
+def test_replica_sums_its_fingers_in_either_terminal_order():
+    fingers = [pfet("p1", "xbias.vcmlo", "xbias.pd", "vdd"),
+               pfet("p2", "vdd", "xbias.pd", "xbias.vcmlo"),
+               pfet("p3", "xbias.pd", "xbias.pd", "vdd")]
+
+    found = margins.replica(fingers)
+    assert [finger.path for finger in found] == ["p1", "p2"]
+    assert margins.current(found, 1e6) == \
+        "(abs(@m.p1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.p2.msky130_fd_pr__pfet_01v8[id])) * 1000000"
+
+
+def test_replica_fed_from_two_gates_fails():
+    twin = [pfet("p1", "xbias.vcmlo", "xbias.pd", "vdd"), pfet("p2", "xbias.vcmlo", "g", "vdd")]
+
+    with pytest.raises(NetlistError, match="gates g, xbias.pd"):
         margins.replica(twin)
+
+
+def test_no_replica_fails():
+    with pytest.raises(NetlistError, match="no replica pmos"):
+        margins.replica([pfet("p3", "xbias.pd", "xbias.pd", "vdd")])

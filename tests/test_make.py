@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -6,9 +7,26 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def make(*arguments):
-    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+BLOCKS = ("core", "bias", "dac")
+
+
+def make(*arguments, folder=ROOT):
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder,
+                          capture_output=True, text=True, timeout=120)
+
+
+def clean_copy(destination):
+    """The committed tree alone, with no build folder, as a fresh clone has it."""
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        source = ROOT / name
+        if source.is_file():
+            target = destination / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    assert not (destination / "build").exists()
+    return destination
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -59,6 +77,34 @@ def test_im2_runs_outside_the_signoff_configurations():
 def test_check_compares_the_datasheet_after_the_runs():
     result = make("-n", "check")
     assert result.returncode == 0, result.stderr
-    order = [result.stdout.index(text) for text in (
-        "signoff run -v", "--schematic --out build/schematic", "diff -u doc/datasheet.md")]
-    assert order == sorted(order)
+    compared = result.stdout.index("diff -u doc/datasheet.md")
+    for text in ("signoff run -v $config", "signoff run -v signoff/lemixtrim.toml",
+                 "--schematic --out build/schematic", "layout/dac.py build/lemixtrim_dac.gds"):
+        assert result.stdout.index(text) < compared, text
+    assert result.stdout.index("-m pytest") < result.stdout.index("signoff run -v")
+
+
+@pytest.mark.parametrize("arguments", [
+    ("sim", "CORNER=ss", "TEMP=-40"), ("trim", "SEED=7"), ("trim-all",), ("op", "CORNER=tt"),
+    ("model", "CORNER=ss"), ("noise", "CORNER=tt"), ("drift", "CORNER=ff"), ("dac",),
+    ("crossings",), ("schematic",),
+])
+def test_simulating_targets_draw_every_block_first_on_a_fresh_clone(tmp_path, arguments):
+    copy = clean_copy(tmp_path)
+    result = make("-n", *arguments, folder=copy)
+    assert result.returncode == 0, result.stderr
+    drawn = [result.stdout.index(f"layout/{block}.py build/lemixtrim_{block}.gds")
+             for block in BLOCKS]
+    simulated = min(result.stdout.index(word) for word in ("signoff ", "-m lemixtrim.")
+                    if word in result.stdout)
+    assert max(drawn) < simulated
+
+
+def test_the_layout_scripts_draw_every_block_on_a_fresh_clone(tmp_path):
+    copy = clean_copy(tmp_path)
+    result = make(*(f"build/lemixtrim_{block}.gds" for block in BLOCKS), folder=copy)
+    assert result.returncode == 0, result.stderr
+    for block in BLOCKS:
+        gds = copy / "build" / f"lemixtrim_{block}.gds"
+        assert gds.stat().st_size > 10000, gds
+        assert f"wrote build/lemixtrim_{block}.gds" in result.stdout

@@ -149,17 +149,38 @@ def test_white_and_flicker_split_of_a_known_spectrum():
         "load_drop_v": 0.44,
         "load_ohms": 1100.0,
         "lo_gate_v": 0.56,
+        "steering_slope": 1.1,
+        "dac_noise_if": math.sqrt(3e-17 + 2e-17),
+        "dac_noise_high": math.sqrt(3e-17 + 2e-18),
+        "pair_noise_if": math.sqrt(1e-17 + 9e-17),
+        "pair_noise_high": math.sqrt(1e-17 + 9e-18),
     }
     figures = model.noise_figure(values, 27.0)
     assert figures["noise_white_v2_hz"] == pytest.approx(white, rel=1e-9)
     assert figures["noise_flicker_v2_hz"] == pytest.approx(flicker, rel=1e-9)
 
-    # by hand: source, device and switches
+    # by hand: source, device, switches, the dac's flicker and the switches' flicker
     source = 2 * 2.0 ** 2 * 4 * KT * 100
     device = white - gain_if ** 2 * 4 * KT * 100
     switches = 2 * 16 * KT * (0.44 / 1100) / (math.pi * 0.56) * 1100 ** 2
-    expected = 10 * math.log10((source + device + switches) / source)
+    switch_flicker = 2 * (0.44 * 1.1) ** 2 * 9e-17
+    expected = 10 * math.log10((source + device + switches + 2e-17 + switch_flicker) / source)
     assert figures["nf_dsb_db"] == pytest.approx(expected, abs=1e-9)
+    assert figures["noise_switch_flicker_v2_hz"] == pytest.approx(switch_flicker, rel=1e-9)
+    assert figures["noise_dac_v2_hz"] == pytest.approx(5e-17, rel=1e-9)
+
+
+def test_steeper_steering_raises_the_switch_flicker_fourfold():
+    values = {
+        "onoise_if": 3e-8, "onoise_high": 2e-8, "gain_emf_if": 4.0, "gain_emf_high": 3.0,
+        "conversion_from_emf": 2.0, "load_drop_v": 0.44, "load_ohms": 1100.0,
+        "lo_gate_v": 0.56, "steering_slope": 1.0, "dac_noise_if": 5e-9, "dac_noise_high": 5e-9,
+        "pair_noise_if": 1e-8, "pair_noise_high": 5e-9,
+    }
+    once = model.noise_figure(values, 27.0)["noise_switch_flicker_v2_hz"]
+    values["steering_slope"] = 2.0
+    assert model.noise_figure(values, 27.0)["noise_switch_flicker_v2_hz"] == \
+        pytest.approx(4 * once, rel=1e-9)
 
 
 # mismatch, offset and iip2

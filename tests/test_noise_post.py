@@ -23,6 +23,11 @@ def held_run(white_v2hz, flicker_v2hz=0.0, gain_high=3.0, **changes):
         "k_gate_if": 1.0,
         "onoise_if": math.sqrt(white_v2hz + flicker_v2hz),
         "onoise_high": math.sqrt(high),
+        "k_gate_lo": 1.0,
+        "dac_noise_if": 1.0e-9,
+        "dac_noise_high": 1.0e-9,
+        "pair_noise_if": 4.0e-9,
+        "pair_noise_high": 4.0e-9,
     }
     values.update(changes)
     return values
@@ -132,3 +137,82 @@ def test_bad_records_fail(tmp_path, capsys, damage):
         target.write_text("onoise_high = 1e-9\n")
     assert noise_post.main([str(tmp_path)]) == 1
     assert "noise_post: error" in capsys.readouterr().err
+
+
+# terms that reach the if without commutation
+
+def two_point(white, flicker_at_if):
+    """A spectrum's values at the if and at 100 MHz, in V/sqrt(Hz)."""
+    return math.sqrt(white + flicker_at_if), math.sqrt(white + flicker_at_if * F_IF / F_HIGH)
+
+
+def total_noise(figures, values):
+    source_mixed = 2 * (2 / math.pi) ** 2 * (values["gain_held"] / values["k_gate_if"]
+                                             * values["k_gate_rf"]) ** 2 * 4 * KT_300 * 100
+    return source_mixed / figures["noise_source_share"]
+
+
+def test_switch_flicker_known_answer():
+    source_held, _ = closed_form(1.0e-16)
+    values = held_run(source_held + 1.0e-16)
+    values["pair_noise_if"], values["pair_noise_high"] = two_point(2.0e-17, 5.0e-17)
+    figures = noise_post.estimate(values, 300.0 - 273.15)
+
+    slope = 2 / (math.pi * 0.6)
+    expected = 2 * (0.44 * slope) ** 2 * 5.0e-17
+    assert figures["noise_switch_flicker_share"] * total_noise(figures, values) == \
+        pytest.approx(expected, rel=1e-6)
+
+
+def test_switch_flicker_grows_as_the_lo_at_the_gates_falls():
+    source_held, _ = closed_form(1.0e-16)
+    values = held_run(source_held + 1.0e-16)
+    values["pair_noise_if"], values["pair_noise_high"] = two_point(2.0e-17, 5.0e-17)
+    full = noise_post.estimate(values, 26.85)
+    values["k_gate_lo"] = 0.5
+    half = noise_post.estimate(values, 26.85)
+
+    full_flicker = full["noise_switch_flicker_share"] * total_noise(full, values)
+    half_flicker = half["noise_switch_flicker_share"] * total_noise(half, values)
+    assert half_flicker == pytest.approx(4 * full_flicker, rel=1e-6)
+    full_white = full["noise_switch_share"] * total_noise(full, values)
+    half_white = half["noise_switch_share"] * total_noise(half, values)
+    assert half_white == pytest.approx(2 * full_white, rel=1e-6)
+
+
+def test_dac_flicker_is_added_and_its_white_part_is_not():
+    source_held, nf = closed_form(1.0e-16)
+    values = held_run(source_held + 1.0e-16)
+    values["dac_noise_if"], values["dac_noise_high"] = two_point(3.0e-17, 0.0)
+    flat = noise_post.estimate(values, 300.0 - 273.15)
+    assert flat["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
+    assert flat["noise_dac_flicker_share"] == 0
+
+    values["dac_noise_if"], values["dac_noise_high"] = two_point(3.0e-17, 2.0e-16)
+    figures = noise_post.estimate(values, 300.0 - 273.15)
+    total = total_noise(figures, values)
+    assert figures["noise_dac_flicker_share"] * total == pytest.approx(2.0e-16, rel=1e-6)
+    assert figures["noise_dac_share"] * total == pytest.approx(2.3e-16, rel=1e-6)
+    assert figures["nf_dsb_db"] > nf
+
+
+def test_dac_spectrum_that_rises_has_no_flicker_and_a_falling_one_is_split():
+    assert noise_post.excess_flicker(1.0e-16, 1.05e-16) == 0.0
+    assert noise_post.excess_flicker(1.0e-16 + 9e-17, 1.0e-16 + 9e-18) == \
+        pytest.approx(9e-17, rel=1e-9)
+
+
+def test_pair_noise_that_rises_fails():
+    source_held, _ = closed_form(1.0e-16)
+    values = held_run(source_held + 1.0e-16, pair_noise_if=4.0e-9, pair_noise_high=4.2e-9)
+    with pytest.raises(noise_post.NoiseError, match="rises with frequency"):
+        noise_post.estimate(values, 27)
+
+
+@pytest.mark.parametrize("record", ["noise_dac.txt", "noise_pair_high.txt", "noise_lo.txt"])
+def test_missing_new_records_fail(tmp_path, capsys, record):
+    source_held, _ = closed_form(0.0)
+    write_run(tmp_path, held_run(source_held + 1.0e-15))
+    (tmp_path / record).unlink()
+    assert noise_post.main([str(tmp_path)]) == 1
+    assert record in capsys.readouterr().err

@@ -47,7 +47,8 @@ def test_gm_is_summed_by_gate_in_millisiemens():
 
 
 def test_dac_unit_is_the_diode_over_its_units():
-    assert expressions()["op_dac_unit_ua"].endswith("* 1e6 / 22")
+    assert expressions()["op_dac_unit_ua"] == \
+        "(abs(@m.xdut.xbias.xmdac.msky130_fd_pr__nfet_01v8[id])) * 45454.5455"
 
 
 def test_replica_is_the_pmos_on_vcmlo():
@@ -59,11 +60,17 @@ def test_missing_tail_fails():
         expressions([device for device in MACRO if device.group != "tail"])
 
 
-def test_second_ndac_diode_fails():
-    twin = MACRO + [device("xdut.xbias.xmdac2", "ndac", "ndac", "vss", "bias")]
+def test_ndac_diode_fingers_sum_in_either_terminal_order():
+    fingers = MACRO + [device("xdut.xbias.x9", "vss", "ndac", "ndac", "bias")]
 
-    with pytest.raises(NetlistError, match="found 2"):
-        expressions(twin)
+    unit = expressions(fingers)["op_dac_unit_ua"]
+    assert "xbias.xmdac." in unit and "xbias.x9." in unit
+    assert unit.endswith("* 45454.5455")
+
+
+def test_missing_ndac_diode_fails():
+    with pytest.raises(NetlistError, match="no ndac diode"):
+        expressions([device for device in MACRO if device.path != "xdut.xbias.xmdac"])
 
 
 def test_cycle_margins_save_every_judged_device():
@@ -87,3 +94,15 @@ def test_deck_leaves_the_supply_to_the_header_and_runs_the_tones(tmp_path):
 
     assert deck[0] == "lemixtrim operating point and saturation margins"
     assert deck[4] == ".param rf_amp=0.005 lo_amp=0.3 flo=2.4g bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0"
+
+
+def test_trim_span_reads_both_ends_and_returns_to_midscale():
+    commands, names = op.trim_span(1.62)
+
+    assert names == ["offset_top_mv", "offset_bottom_mv"]
+    ops = [index for index, line in enumerate(commands) if line == "op"]
+    assert len(ops) == 2
+    assert all(f"alter vtrim{bit} dc=1.62" in commands[:ops[0]] for bit in range(6))
+    assert all(f"alter vtrim{bit} dc=0" in commands[ops[0]:ops[1]] for bit in range(6))
+    assert commands[-1] == "alter vtrim5 dc=1.62"
+    assert not any(line.startswith("alter") for line in commands[ops[1]:-1])

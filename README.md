@@ -6,8 +6,9 @@ resistor-degenerated NMOS pair with split tails turns the differential RF voltag
 NMOS quad commutates it at the LO rate, and res_high_po loads turn the baseband current back into
 voltage. A 6-bit current-steering DAC sinks a differential current from the loads to cancel the
 output DC offset, and a production search sets its code through static pins. The main figure is
-the output DC offset after trim, within 2 mV. The core is drawn and every row is judged on its
-extraction, while the bias block and the DAC stay schematic.
+the output DC offset after trim, within 2 mV. The core, the bias block and the DAC are drawn, and
+every row is judged on their three extractions, joined by estimated wire loads until the top
+level is drawn.
 
 Every bias comes from the 10 uA reference at IREF. The RF and LO common modes come from a replica
 stack (a PMOS mirror into R_lo, a diode-connected replica of the gm pair, and R_tail), so the
@@ -32,41 +33,42 @@ regulated, so the macro has no feedback loop to stabilise and no self-biased loo
 
 ## Results
 
-Extracted figures come from `signoff run signoff/lemixtrim.toml`, which simulates the core as
-Magic extracts it from the drawn layout (capacitance only) with the bias block and the DAC as
-schematic, and with estimated wire loads between the blocks. Schematic figures come from
-`make schematic` (`signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model
---schematic --out build/schematic`), which simulates the core's schematic as LVS compares it,
-without wire loads. Both runs use the kit's models with junction areas (tt: 1.8 V, 27 C;
-ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V, 85 C, low resistors and
-capacitors). The first run's table marks its rows "met on the schematic", as two of its three
-cells are schematic. Its notes name only lemixtrim_bias and lemixtrim_dac as simulated with no
-layout, and the core in it is the extraction.
+Extracted figures come from `signoff run signoff/lemixtrim.toml`, which simulates the core, the
+bias block and the DAC as Magic extracts them from their drawn layouts (capacitance only), with
+estimated wire loads between the blocks. Its notes name no block as simulated from its netlist.
+Schematic figures come from `make schematic` (`signoff sim signoff/lemixtrim.toml mixer op trim
+drift noise dac model --schematic --out build/schematic`), which simulates the blocks'
+schematics as LVS compares them, without their wiring. Both runs use the kit's models with
+junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V,
+85 C, low resistors and capacitors).
 
 | Figure | Specification | tt sch. | tt extr. | ss sch. | ss extr. | ff sch. | ff extr. | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.15 | 9.35 | 8.69 | 6.18 | 5.43 | met, extracted |
-| Baseband -3 dB bandwidth (MHz) | at least 40 | 265 | 244 | 234 | 218 | 312 | 284 | met, extracted |
+| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.12 | 9.35 | 8.66 | 6.18 | 5.40 | met, extracted |
+| Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 233 | 233 | 209 | 312 | 270 | met, extracted |
 | Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.71 | met, extracted |
-| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.45 | | | | | met, extracted |
-| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.53 | 0.55 | 0.55 | 0.41 | 0.47 | met, extracted |
-| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 11.7 | 11.9 | 11.6 | 11.8 | 12.0 | 12.2 | met, extracted, estimate |
-| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.199 | 0.201 | 0.109 | 0.112 | met, extracted |
-| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.135 | 0.124 | 0.121 | 0.131 | 0.087 | 0.080 | met, extracted |
-| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.111 | 0.110 | 0.421 | 0.421 | met |
-| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.171 | 0.178 | 0.067 | 0.073 | 0.294 | 0.299 | met |
-| Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 19.01 | 19.01 | 20.33 | 20.33 | met |
-| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 19.01 to 20.30 | 19.02 to 20.30 | 19.22 to 20.37 | 19.23 to 20.37 | met |
-| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.67 | 0.54 | 0.77 | 0.28 | 0.50 | met, extracted |
-| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.1 | 66.5 | 66.7 | 67.1 | 67.4 | met, model |
-| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 7.82 | 9.89 | 9.45 | 6.46 | 5.94 | met, model |
+| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.41 | | | | | met, extracted |
+| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.51 | 0.52 | 0.58 | 0.43 | 0.46 | met, extracted |
+| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.2 | 12.5 | 12.1 | 12.4 | 12.4 | 12.7 | met, extracted, estimate |
+| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.199 | 0.110 | 0.113 | met, extracted |
+| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.126 | 0.134 | 0.147 | 0.085 | 0.082 | met, extracted |
+| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.114 | 0.113 | 0.421 | 0.420 | met, extracted |
+| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.184 | 0.185 | 0.081 | 0.082 | 0.303 | 0.303 | met, extracted |
+| Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 18.93 | 18.93 | 20.40 | 20.40 | met, extracted |
+| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 18.94 to 20.23 | 18.94 to 20.23 | 19.31 to 20.44 | 19.31 to 20.44 | met, extracted |
+| Trim direction, code 0 less code 63 with the LO at rest (mV, project row) | at least 20 | 45.1 | 45.1 | 45.7 | 45.8 | 43.6 | 43.5 | met, extracted |
+| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.68 | 0.54 | 0.77 | 0.28 | 0.51 | met, extracted |
+| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.1 | 66.5 | 66.6 | 67.1 | 67.3 | met, model |
+| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 7.80 | 9.89 | 9.43 | 6.46 | 5.92 | met, model |
 
-Extraction costs 0.7 dB of gain at every corner. Most of it is the capacitance on IOP and ION,
-about 42 fF each in the extraction against the 12 fF that the first cut estimated, which shunts
-RF current at 2.4 GHz before the quad. The model sees the same: its loss at those nets grows
-from 0.35 dB on the schematic to 0.66 dB on the extraction at tt.
+Extraction costs 0.69 to 0.77 dB of gain over the corners. Most of it is the capacitance on IOP
+and ION, about 42 fF each in the core's extraction against the 12 fF that the first cut
+estimated, which shunts RF current at 2.4 GHz before the quad. The model sees the same: its loss
+at those nets grows from 0.35 dB on the schematic to 0.66 dB on the extraction at tt. The bias
+block's and the DAC's extractions add about 0.03 dB to it at tt (7.15 dB with the core alone
+extracted, in the timing runs below).
 
-`make trim-all` on the extracted core gives an untrimmed offset with a sigma of 3.01 mV and a
+`make trim-all`, last run with the core alone extracted, gives an untrimmed offset with a sigma of 3.01 mV and a
 worst sample of -7.11 mV, so the +/-31.5 mV span of the DAC covers 10.5 sigma, and the worst
 trimmed sample is 0.45 mV (results/trim_all.csv). The nominal extracted core has -0.79 mV of
 untrimmed offset at tt against -0.49 mV for its schematic. The replica current rows at the
@@ -79,11 +81,26 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis 
 are silent in a transient. The noise bench runs .noise at 10 MHz and at 100 MHz with the quad
 held at VCMLO plus and minus 0.3 V and the gm gates driven through 50 ohm, and splits the output
 noise into its white and flicker parts from those two frequencies, referred through the held
-gain at each. It takes the loss of the input network from an AC run at 2.41 GHz, adds the
-switching pairs' noise (16kT gamma I/(pi A) per pair) and both sidebands of the source, and
-leaves out every flicker term. In the running mixer the quad moves the transconductor's and the
-tails' flicker to the LO. The switches' own flicker at the IF, and the DAC's, are not estimated.
-With all flicker kept, as the held run sees it, the figure would be 16.7 to 17.9 dB.
+gain at each. It takes the loss of the input network from an AC run at 2.41 GHz and the LO
+amplitude at the gates from one at 2.4 GHz, and adds the switching pairs' noise
+(16kT gamma I/(pi A) per pair) and both sidebands of the source. In the running mixer the quad
+moves the transconductor's and the tails' flicker to the LO, so the held run's flicker is left
+out. Two flicker terms that reach the IF without commutation are counted, from the noise parts
+of bench/noise_parts.spice:
+
+| Term | How it is taken |
+|---|---|
+| the DAC's own output noise | .noise of a second bias block and DAC at midscale on noiseless loads of the mixer's RL at its output level; its fall from 10 MHz to 100 MHz is its flicker, which is added, while its white part is already in the held run |
+| the switching pairs' flicker | .noise of one pair as drawn (four 9 um fingers a side) at its crossing, half the pair's current in each switch, from a noiseless tail into noiseless loads, input-referred; it moves the LO's crossings as an offset does, so it reaches the output through 2/(pi A) and the load drop, for both pairs |
+
+The model takes the same two runs in its block deck and refers the pairs' flicker through its
+own mean steering slope instead of 2/(pi A). Still left out is the part of the
+transconductor's and the tails' flicker that mismatch leaves at the IF. On the three extractions
+at tt the pairs' flicker is 11 % of the estimate's output noise and the DAC's whole noise 5 %,
+with no flicker above its floor at 10 MHz. With the core alone extracted, the two terms and the
+measured LO amplitude at the gates (0.568 V against the 0.6 V at the pins used before) moved the
+estimate at tt from 11.93 to 12.43 dB (`signoff sim signoff/lemixtrim.toml noise --corner tt`).
+With the held run's flicker kept as it sees it, the figure would be 17.2 to 18.1 dB.
 
 The corner crossings that the ranges allow are recorded in doc/crossings.md.
 
@@ -91,14 +108,15 @@ The corner crossings that the ranges allow are recorded in doc/crossings.md.
 
 The core (transconductor with its split tails and degeneration, switching quad and loads) is
 drawn by layout/core.py with gdstk as one flat cell of 103.1 um x 77.5 um (7,992 um2), in four
-rows stacked from VSS up to VDD and mirrored about one vertical axis. `make gds` writes it to
-build/lemixtrim_core.gds, and `make layout` draws it and runs `signoff run signoff/core.toml`,
-which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and the
-simulation of the extracted core: SIGNOFF PASS. Magic extracts 148 MOSFET fingers (12 of them
+rows stacked from VSS up to VDD and mirrored about one vertical axis. `make gds` draws it and
+the two other blocks into build/, and `make layout` draws them and runs every configuration of
+kind analog: signoff/core.toml, signoff/bias.toml and signoff/dac.toml. Each passes DRC (the
+kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and the simulation of its
+extracted block in SIGNOFF PASS. Magic extracts 148 MOSFET fingers (12 of them
 dummies), 18 resistor segments and 379 fF of wiring capacitance, which the per-net table below
 sums from the extracted netlist of that run (build/signoff/core/netlists/lemixtrim_core.spice).
 
-![Core layout](doc/layout.png)
+![Core layout](doc/layout_core.png)
 
 | Row, bottom up | Contents | Matching |
 |---|---|---|
@@ -122,11 +140,52 @@ project row of at least 4 dB.
 | GLOP, GLON | 4.7, 4.7 | 9.9, 9.4 |
 | SP, SN | 22.2, 26.5 | 101.8, 105.0 |
 
+### Bias block and DAC
+
+| Block | Script | Size | Area | Extracted devices | Wiring capacitance | Own row (tt, ss, ff) |
+|---|---|---|---|---|---|---|
+| core | layout/core.py | 103.1 um x 77.5 um | 7,992 um2 | 148 MOSFET fingers, 18 resistor segments | 379 fF | core_conversion_gain, at least 4 dB: 7.76, 9.22, 6.12 dB |
+| bias | layout/bias.py | 142.4 um x 81.7 um | 11,636 um2 | 114 MOSFET fingers, 7 resistors, 7 MIMs | 1,111 fF | bias_replica_current, 18.8 to 20.8 uA: 19.84, 18.93, 20.40 uA |
+| DAC | layout/dac.py | 85.8 um x 60.7 um | 5,210 um2 | 132 MOSFET fingers | 546 fF | dac_step, 0.7 to 1.5 mV: 1.029, 1.094, 0.934 mV |
+
+The figures are those of `signoff run` on each configuration (report.json of build/signoff/core,
+bias and dac).
+
+The bias block's four 2 pF coupling capacitors (31 um x 31 um) run along the edge that faces
+the core, the RF pair on the left and the LO pair on the right, with the four Rb between the
+pairs, each pair's two side by side. Each Cc has its met3 bottom plate on its pin and its met4
+top plate on the gate net, so the bottom plate's larger parasitic to the substrate loads the
+50 ohm source and not the gate. Below them the PMOS mirror (xmp0, xmp1 and xmp2, 8 um x 2 um
+fingers) sits in one n-well inside an n-tap ring on VDD, in two rows of finger pairs in
+A B C B A units, so the 2 : 2 : 1 ratio shares one centroid, with a dummy at each row end.
+CNB, CRF and CLO sit over the mirror, with only met1 and met2 under them. The NMOS devices sit in
+a p-tap ring on VSS: xmdac (22 fingers of 7 um x 4 um) in its own row with a dummy at each end,
+and above it a dummy, one xmn1 finger, xmref, the other xmn1 finger and a dummy, with xmrep at
+the row's end. The row leaves room for xmref to grow to 40 fingers, which the planted
+tail-reference fault draws. R_lo, R_tail and R_nb are straight 0.69 um segments side by side.
+VCMRF, VCMLO, PD and VT are labelled, so the extraction keeps the names that the benches probe.
+
+The DAC's 63 unit sinks (7 um x 4 um) and one spare sit in an array of 4 x 16 slots inside a
+ring of 44 dummy units, two units to a diffusion with a shared source, so every unit has its
+own drain. One quadrant is mirrored about both axes, so bits 5 to 2 have their centroids exactly
+on the array's centre. In the centre four slots, bit 1 takes one diagonal, and bit 0 and the
+spare take the other. Each row carries one met2 track per bit, joined across the rows on met3 up
+to that bit's steering pair. The steering pairs and their inverters stand in one row above the
+array, and OUTP and OUTN leave on met3 at the edge that faces the core's loads. The spare unit
+has its gate, drain and source on VSS, as the dummies do. Over 40 mismatch samples at tt on the
+extraction (`signoff sim signoff/dac.toml dac --corner tt --samples 40`) the DAC stays
+monotonic, its largest DNL is 0.276 LSB and its carry DNL has a sigma of 0.122 LSB.
+
+![Bias block layout](doc/layout_bias.png)
+
+![DAC layout](doc/layout_dac.png)
+
 ## Operating point
 
-Extracted core at midscale, from the op bench of `signoff run signoff/lemixtrim.toml` (an
-ngspice `op` of the whole macro followed by a transient over the LO cycle), which
-`make op CORNER=tt` runs alone at one corner.
+The three extracted blocks at midscale, from the op bench of `signoff run
+signoff/lemixtrim.toml` (an ngspice `op` of the whole macro, two more at codes 63 and 0 with the
+LO at rest for the trim direction, and a transient over the LO cycle), which `make op CORNER=tt`
+runs alone at one corner.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -136,9 +195,14 @@ ngspice `op` of the whole macro followed by a transient over the LO cycle), whic
 | gm source (tail Vds) | 0.30 V | 0.31 V | 0.27 V |
 | VCMRF | 1.11 V | 1.20 V | 1.01 V |
 | VCMLO | 1.34 V | 1.44 V | 1.23 V |
-| replica current | 19.8 uA | 19.0 uA | 20.3 uA |
-| DAC unit | 0.457 uA | 0.443 uA | 0.467 uA |
+| replica current | 19.8 uA | 18.9 uA | 20.4 uA |
+| DAC unit | 0.457 uA | 0.442 uA | 0.468 uA |
 | supply current | 0.861 mA | 0.853 mA | 0.861 mA |
+| code 0 less code 63, LO at rest | 45.1 mV | 45.8 mV | 43.5 mV |
+
+The span at rest is 0.70 of the 64.8 mV that the DAC's own bench gives at tt, because the
+balanced quad's drains load the outputs when the LO stands still. With the LO running, one
+switch of each pair is off and the trim bench sees about 1 mV a code.
 
 ## Model
 
@@ -187,29 +251,30 @@ offsets, and the common-mode a2 through the load and switch mismatch. It is refe
 differential pin voltage, as the conversion gain is, and given as power across 100 ohm. A draw
 with no second-order term has no intercept and is reported as unbounded.
 
-From `signoff run signoff/lemixtrim.toml` (extracted core):
+From `signoff run signoff/lemixtrim.toml` (the three extracted blocks):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Gm x RL, quad held | 4.63 | 5.40 | 3.81 |
-| eta | 0.964 | 0.973 | 0.961 |
-| k_in | 0.935 | 0.943 | 0.927 |
-| LO amplitude at the gates (V peak, differential) | 0.564 | 0.566 | 0.561 |
-| time constant of IOP and ION, held (ps) | 28.6 | 25.3 | 30.5 |
-| loss at the common-source nets F (dB) | -0.66 | -0.52 | -0.74 |
-| model gain (dB) | 7.82 | 9.45 | 5.94 |
-| whole-mixer transient gain (dB) | 7.15 | 8.69 | 5.43 |
-| model_gain_agreement, difference (dB) | 0.67 | 0.77 | 0.50 |
-| DSB noise figure, model estimate (dB) | 12.9 | 12.6 | 13.3 |
-| untrimmed offset sigma of the draws (mV) | 2.62 | 2.81 | 2.36 |
-| worst trimmed offset of the draws (mV) | -0.52 | -0.60 | 0.45 |
-| IIP2 after trim, worst and median draw (dBm) | 67.1, 86.8 | 66.7, 87.2 | 67.4, 85.5 |
+| eta | 0.964 | 0.973 | 0.960 |
+| k_in | 0.933 | 0.940 | 0.924 |
+| LO amplitude at the gates (V peak, differential) | 0.561 | 0.563 | 0.557 |
+| time constant of IOP and ION, held (ps) | 28.4 | 25.1 | 30.3 |
+| loss at the common-source nets F (dB) | -0.66 | -0.51 | -0.73 |
+| model gain (dB) | 7.80 | 9.43 | 5.92 |
+| whole-mixer transient gain (dB) | 7.12 | 8.66 | 5.40 |
+| model_gain_agreement, difference (dB) | 0.68 | 0.77 | 0.51 |
+| DSB noise figure, model estimate (dB) | 13.5 | 13.2 | 13.8 |
+| DAC output noise at 10 MHz, and the switches' flicker at the output (nV/sqrt(Hz)) | 4.57, 7.14 | 4.61, 7.02 | 4.22, 6.34 |
+| untrimmed offset sigma of the draws (mV) | 2.63 | 2.82 | 2.37 |
+| worst trimmed offset of the draws (mV) | -0.52 | 0.57 | 0.47 |
+| IIP2 after trim, worst and median draw (dBm) | 67.1, 86.8 | 66.6, 87.2 | 67.3, 85.5 |
 
-At tt the model's untrimmed sigma of 2.62 mV is 0.869 of the 3.01 mV that `make trim-all`
+At tt the model's untrimmed sigma of 2.63 mV is 0.873 of the 3.01 mV that `make trim-all`
 recorded over the 30 transistor samples (results/trim_all.csv), and the bench prints that ratio
 as model.sigma_ratio. The model leaves out the DAC's own mismatch, the LO's self-mixing and
 the products of gm and switch offsets, which is the likely rest. The model's noise figure is
-0.8 to 1.1 dB above the noise bench's on the extracted core, mostly because it converts the
+0.8 to 1.1 dB above the noise bench's on the three extractions, mostly because it converts the
 source with eta and F where the noise bench uses 2/pi alone.
 
 The IIP2 was checked once against the transistors, outside CI, by `make im2`
@@ -255,36 +320,40 @@ approximation from the MSB, then keeps the better of the final code and its uppe
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under netlist/. The drawn core's schematic holds
-every device as the layout draws it, dummies and resistor segments included, and no wire loads.
+Each block is one hand-written SPICE subcircuit under netlist/. Each drawn block's schematic
+holds every device as its layout draws it, fingers, dummies and resistor segments included, and
+no wire loads.
 
 | Subcircuit | Contents |
 |---|---|
 | lemixtrim_gm | RF pair 64 um / 0.15 um in 3.2 um fingers, Rdeg of four 2.85 um segments, split tails of forty 7 um / 2 um fingers, dummies; SP and SN are ports so that benches can probe them on the extracted core |
 | lemixtrim_quad | four switches 36 um / 0.15 um in 9 um fingers, dummies |
 | lemixtrim_load | two 2.85 um x 18 um res_high_po segments per side, two dummy segments, Rcm of about 65 kohm each in four segments |
-| lemixtrim_bias | tail reference diode (one tail finger), PMOS mirror of w/l 128 at l = 2 um, replica stack, NDAC diode, 2 pF coupling MIMs and 10 kohm Rb |
-| lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, steering pairs and local inverters |
-| lemixtrim_core | gm, quad and loads, the drawn part |
+| lemixtrim_bias | tail reference diode (one tail finger) between the two feed fingers, PMOS mirror of w/l 128 at l = 2 um with four dummies, replica stack, NDAC diode, 2 pF coupling MIMs with their top plates on the gates, and 10 kohm Rb |
+| lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, a spare unit and 44 dummy units, steering pairs and local inverters |
+| lemixtrim_core | gm, quad and loads |
 | lemixtrim | core, bias and DAC, with estimated wire loads between them |
 
 ## Trim DAC
 
-From the DAC's own bench (`make dac`, which runs bench/dac.sp through
+From the DAC's own bench on its extraction (`make dac`, which runs bench/dac.sp through
 `signoff sim signoff/lemixtrim.toml dac` at each corner), with the outputs on the mixer's loads
-and a stand-in for the core's current. The loads follow the corner's resistors, so the step is
+and a stand-in for the core's current. The sink margins are read from node voltages of the
+labelled tail nets less the Vdsat of the bench's own unit diode, because an extracted device
+has no name to probe. The loads follow the corner's resistors, so the step is
 largest at ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step (mV per code) | 1.029 | 1.108 | 0.926 |
-| span, code 0 to 63 (mV) | 64.8 | 69.8 | 58.3 |
-| largest DNL (LSB) | 0.044 | 0.157 | 0.037 |
-| total current (uA) | 29.6 | 28.9 | 30.1 |
+| step (mV per code) | 1.029 | 1.094 | 0.934 |
+| span, code 0 to 63 (mV) | 64.8 | 68.9 | 58.9 |
+| largest DNL (LSB) | 0.044 | 0.097 | 0.029 |
+| total current (uA) | 29.6 | 28.5 | 30.4 |
 | smallest sink margin (mV) | 837 | 575 | 1084 |
 
-Over 40 mismatch samples at tt (`--samples 40`) the DAC stays monotonic, and the carry DNL has a
-sigma of 0.12 LSB and a worst of 0.31 LSB.
+Over 40 mismatch samples at tt on the extraction (`signoff sim signoff/dac.toml dac --corner tt
+--samples 40`) the DAC stays monotonic, its largest DNL in any sample is 0.28 LSB, and the carry
+DNL has a sigma of 0.12 LSB.
 
 ## Use
 
@@ -298,10 +367,11 @@ make sim CORNER=ss TEMP=-40
 make check
 ```
 
-`make check` is the test command. It runs the tests, draws the core, runs `signoff run` on every
-configuration in signoff/, runs the schematic column, regenerates the datasheet's text and
-compares it with the committed one, and prints signoff/pending. CI runs it through
-`bash .ci/run`, which installs what it uses first.
+Every target that simulates draws the blocks first, so both work on a fresh clone.
+`make check` is the test command. It runs the tests and draws the blocks, then runs
+`signoff run` on signoff/lemixtrim.toml, on the blocks' own configurations and the schematic
+column side by side, regenerates the datasheet's text and compares it with the committed one,
+and prints signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses first.
 
 | Command | What it runs |
 |---|---|
@@ -313,48 +383,63 @@ compares it with the committed one, and prints signoff/pending. CI runs it throu
 | `make noise CORNER=tt` | the noise estimate at one corner |
 | `make model CORNER=ss` | the model bench at one corner: block runs, the model and the whole-mixer transient |
 | `make dac` | the DAC block's own bench at tt, ss and ff, and at 40 mismatch samples |
-| `make gds` | the gdstk script alone, writing build/lemixtrim_core.gds |
-| `make layout` | the layout and `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's bench) |
-| `make layout-png` | doc/layout.png from the GDS |
+| `make gds` | the gdstk scripts alone, writing build/lemixtrim_core.gds, build/lemixtrim_bias.gds and build/lemixtrim_dac.gds |
+| `make layout` | the layouts and `signoff run` on every configuration of kind analog (DRC, LVS, extraction, each block's bench) |
+| `make layout-png` | doc/layout_core.png, doc/layout_bias.png and doc/layout_dac.png from the GDS, each under 150 KB |
 | `make crossings` | the mixer, op and DAC benches at the corner crossings |
-| `make schematic` | every bench of signoff/lemixtrim.toml on the core's schematic, into build/schematic |
+| `make schematic` | every bench of signoff/lemixtrim.toml on the blocks' schematics, into build/schematic |
 | `make datasheet` | doc/datasheet.md and its plots from the last runs' reports |
 | `make datasheet-check` | the datasheet's text regenerated into build/ and compared with doc/datasheet.md |
 | `make im2` | the two-tone IM2 run of the extracted mixer with a known load imbalance, outside CI |
 | `make check` | the test command |
 
-On this project's 8-core machine, `bash .ci/run` on a clean clone of the commit that added the
-model, with an empty HOME and ../shared beside it, took 15 min 4 s, of which `make check` took
-903 s: the tests 20 s, signoff/core.toml with its layout fault about 30 s,
-signoff/lemixtrim.toml 373 s for its rows and 365 s for its three fault reruns, and the
-schematic column with the datasheet check the rest. Both configurations ended in SIGNOFF PASS,
-and the regenerated datasheet text matched the committed one. One trim sample takes 21 s on
-the extracted core against 6.6 s on the schematic (`signoff sim signoff/lemixtrim.toml trim
---corner tt --samples 0`, with and without `--schematic`).
+Each bench was timed at tt, one run alone, before the bias block's and the DAC's layout keys
+were set (`signoff sim CONFIG BENCH --corner tt`, one sample for trim and drift, the seven
+benches side by side on the 8-core machine), with no block, either block and both extracted
+besides the core:
+
+| Bench | Core only (s) | Core and DAC (s) | Core and bias (s) | All three (s) |
+|---|---|---|---|---|
+| mixer | 40 | 46 | 59 | 72 |
+| trim, one sample | 35 | 39 | 58 | 62 |
+| drift, one sample | 56 | 63 | 99 | 106 |
+| op | 10 | 11 | 15 | 18 |
+| dac | 1.3 | 2.5 | 1.2 | 2.4 |
+| model | 171 | 234 | 330 | 365 |
+| noise | 7.3 | 10 | 16 | 20 |
+
+The bias block costs most, because its 114 fingers include the 80 of the PMOS mirror, and the
+model and the noise bench each simulate two or three copies of the macro. The model and drift
+benches carry their own time limits (`minutes`) in signoff/lemixtrim.toml. The DAC-crossed fault
+now reruns one op run a corner instead of the 30 trim samples.
+
+`signoff run -v signoff/lemixtrim.toml` alone, with nothing beside it, took 25 min 21 s on
+the 8-core machine: 1231 s for its rows and 290 s for its three fault reruns, with 143 min of
+CPU time. Its last long runs leave cores idle, so `make check` runs the blocks' configurations
+and the schematic column (3 min 31 s alone) beside it.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-`signoff run signoff/core.toml` and `signoff run signoff/lemixtrim.toml` both end in
-SIGNOFF PASS, and signoff/pending is empty. The release bars were run on the commit that
-added the model, with `signoff run signoff/lemixtrim.toml --release`, which ended in SIGNOFF PASS
-with every spec row and all three faults passed and nothing open (14 min 4 s on 8 cores, beside
-the two-tone run).
+`signoff run` ends in SIGNOFF PASS on signoff/core.toml, signoff/bias.toml, signoff/dac.toml and
+signoff/lemixtrim.toml, and signoff/pending is empty.
 
 ## Faults
 
 Four deliberate faults are planted by signoff in a copy of the project, from three patches under
 tests/faults/. In signoff/lemixtrim.toml, crossing the DAC outputs at the top level must fail
-the trimmed offset (caught at 34.8 mV). A tail reference diode sized like a tail must fail the
-typical conversion gain (caught at -31.4 dB), and the same patch in a second entry must fail
-the project row on the model's own predicted gain (caught at -21.4 to -25.5 dB over the
-corners), so the model follows the transistors rather than a constant. In signoff/core.toml,
-one met3 riser of SP drawn with its lower via on the tails' SN bar, rebuilt by `make gds`, must
-fail LVS. The figures are those of the faults check of the last
-`signoff run signoff/lemixtrim.toml`.
+the project row trim_direction, the differential output at code 0 less that at code 63 with
+the LO at rest (caught at -45.8 to -43.5 mV). A tail reference diode drawn with 40 fingers like a
+tail, in both layout/bias.py and the bias block's netlist and rebuilt by `make gds`, must fail
+the typical conversion gain on the extraction (caught at -31.4 dB), and the same patch in a
+second entry must fail the project row on the model's own predicted gain (caught at
+-25.6 to -21.3 dB over the corners), so the model follows the transistors rather than a constant.
+In signoff/core.toml, one met3 riser of SP drawn with its lower via on the tails' SN bar,
+rebuilt by `make gds`, must fail LVS. The figures are those of the faults checks of the last
+`signoff run` of each configuration.
 
 ## Documents
 
 doc/design_review.rst holds the review findings and the test or run that covers each.
 doc/failures.md holds the design failures met so far, with their causes and fixes.
-doc/crossings.md holds the corner crossings. doc/datasheet.md is the datasheet, written by
+doc/crossings.md holds the corner crossings, run with the core alone extracted. doc/datasheet.md is the datasheet, written by
 `make datasheet` with its plots doc/gain.png, doc/offset.png and doc/drift.png.

@@ -8,7 +8,9 @@ crossings/lemixtrim_crossings.toml`, the extracted core with the schematic bias 
 no mismatch). Every crossing met the conversion gain of 4 dB, the bandwidth of 40 MHz, a
 smallest saturation margin of 50 mV in the core and in the bias block, the replica current
 within 5 % of typical, and a monotonic DAC with 50 mV of sink margin, so no case had to be
-mended or listed. The verdict was SIGNOFF PASS.
+mended or listed. The verdict was SIGNOFF PASS. The configuration now lists the drawn bias
+block and DAC with their layouts as well, and the figures below have not been made again on
+the three extractions.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|

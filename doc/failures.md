@@ -158,3 +158,45 @@ RF-rate currents at the tails' and the quad's common-source nets, and the drawn 
 IM2 (69.2 dBm with no imbalance) has no term in the draw at all. The model is left as it is,
 because its worst draw of 66.7 dBm stands well above the stretch limit of 40 dBm even 10 dB
 lower, and the README records the comparison.
+
+## Bias lookups that found fingers instead of devices
+
+With the bias block drawn, the op bench on its extraction stopped with "expected one ndac diode
+in the bias block, found 11" (`signoff sim signoff/lemixtrim.toml op --corner tt`). Magic writes
+every finger as its own device and puts the drain on either channel end, so the NDAC diode came
+out as 22 fingers, half of them written with NDAC as the source, and the replica PMOS as 32
+fingers with VCMLO on either end. The bench now collects every finger whose channel touches
+NDAC or VCMLO and sums their currents, and the replica lookup refuses fingers with more than one
+gate net. The same run then printed 19.84 uA of replica current and 0.457 uA per DAC unit,
+as on the schematic.
+
+## Reference feed written as one two-finger device
+
+xmn1 was written as one device of two fingers (nf=2), which models a shared drain, while its
+fingers are drawn on two diffusions either side of xmref. At ss the schematic read 19.005 uA of
+replica current and the extraction 18.927 uA (bench/bias.sp of signoff/bias.toml). xmn1 is now
+written as the two one-finger devices that are drawn, and the schematic reads 18.928 uA. That
+leaves 0.7 % above the 18.8 uA edge of the replica row at ss, which the op and drift benches
+watch at every corner.
+
+## Met1 short of its mcons at the ends of a column
+
+The first drawing of the DAC's steering switches failed the met1 enclosure rule (m1.5 in the
+kit's KLayout deck, met1.5 in Magic's) on the 1.68 um switches of bit 4. layout/parts.mos
+centred the column's mcons in a region 0.03 um in from the ends of its met1, and the column is
+only 0.03 um wider than an mcon on each side, so where the centring slack was small the ends kept
+0.035 um instead of 0.06 um. mos now starts the region 0.06 um in. The core's and the bias
+block's shapes are unchanged by it (every width there keeps its mcon count), and the DAC passes
+`signoff run signoff/dac.toml` without the wider met1 that its first cut drew round the switches.
+
+## DAC noise that rises with frequency
+
+The first noise estimate on the extracted DAC stopped with "noise rises with frequency" (the
+noise bench under a configuration with the DAC's layout key). The DAC's output noise was
+2.18e-17 V^2/Hz at 10 MHz and 2.24e-17 V^2/Hz at 100 MHz, because the inverters' white noise on
+the steering gates couples into the outputs through the switches' gate capacitance and rises
+with frequency, while the long sink units have almost no flicker at the IF. A white plus 1/f fit
+does not hold for such a spectrum. The DAC's flicker is now taken from its fall between the two
+frequencies, which is zero where the spectrum does not fall, and its white part stays in the
+held run, where it already was. The switching pair's spectrum still has to fall, and the
+estimate stops if it rises.
