@@ -68,11 +68,15 @@ def opened_macro(top):
     raise BenchError(f"{top}: no complete subcircuit lemixtrim")
 
 
-def block_deck(header, netlist, top):
+def midscale_pins():
     trims = []
     for bit in reversed(range(BITS)):
         level = "{vdd}" if bit == BITS - 1 else "0"
         trims += [f"vtrim{bit} trim{bit}_s 0 {level}", f"rtrim{bit} trim{bit}_s trim{bit} 1k"]
+    return trims
+
+
+def block_deck(header, netlist, top):
     lines = [
         "lemixtrim model block runs",
         *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
@@ -82,7 +86,7 @@ def block_deck(header, netlist, top):
         "",
         "* the macro opened, so the core's gates can be held",
         *opened_macro(top),
-        *trims,
+        *midscale_pins(),
         "cloadp outp 0 0.5p",
         "cloadn outn 0 0.5p",
         "iprobe 0 outp dc 0",
@@ -109,8 +113,19 @@ def block_deck(header, netlist, top):
         "bholdn holdn 0 v = v(locm) - v(lodiff)/2",
         "rholdp holdp glop 50",
         "rholdn holdn glon 50",
-        "",
-        "* a second macro driven from its pins, for the coupling networks",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pins_deck(header, netlist, top):
+    """A macro driven from its pins, and the noise parts, apart from the opened macro's sweeps."""
+    lines = [
+        "lemixtrim model runs from the pins",
+        *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        *midscale_pins(),
         "xpins vdd vss rfp_b rfn_b lop_b lon_b outp_b outn_b vcmo_b iref_b "
         "trim5 trim4 trim3 trim2 trim1 trim0 lemixtrim",
         "iref_b vdd iref_b 10u",
@@ -282,7 +297,7 @@ def parts_noise(session, values, common_modes, f_if):
     return found
 
 
-def block_runs(session, folder, lo_amp, flo, f_if):
+def block_runs(session, pins, folder, lo_amp, flo, f_if):
     values = {}
     common_modes = settle_holds(session)
 
@@ -319,16 +334,16 @@ def block_runs(session, folder, lo_amp, flo, f_if):
     values.update(session.run(commands, names))
 
     # coupling networks of the pin-driven macro
-    session.run(["alter vin acmag=0", "alter vrfb acmag=1"])
+    pins.run(["alter vrfb acmag=1"])
     commands, names = ac_point(flo + f_if, {
         "k_in": "abs(v(xpins.grfp)-v(xpins.grfn))/abs(v(rfp_b)-v(rfn_b))",
         "k_in_emf": "abs(v(xpins.grfp)-v(xpins.grfn))",
     })
-    values.update(session.run(commands, names))
-    session.run(["alter vrfb acmag=0", "alter vlob acmag=1"])
+    values.update(pins.run(commands, names))
+    pins.run(["alter vrfb acmag=0", "alter vlob acmag=1"])
     commands, names = ac_point(flo, {"k_lo": "abs(v(xpins.glop)-v(xpins.glon))"})
-    values.update(session.run(commands, names))
-    session.run(["alter vlob acmag=0", "alter vin acmag=1"])
+    values.update(pins.run(commands, names))
+    pins.run(["alter vlob acmag=0"])
     values["lo_gate_v"] = values["k_lo"] * 2 * lo_amp
 
     # held core's total output noise at the if and well above the flicker corner
@@ -338,7 +353,7 @@ def block_runs(session, folder, lo_amp, flo, f_if):
             f"let onoise_{label} = onoise_spectrum", f"print onoise_{label}",
         ], [f"onoise_{label}"]))
 
-    values.update(parts_noise(session, values, common_modes, f_if))
+    values.update(parts_noise(pins, values, common_modes, f_if))
 
     # lo difference swept at two gate differences, then the gate difference swept
     folder = Path(folder)
@@ -487,8 +502,11 @@ def run(header, netlist, folder, top=TOP, corner="tt", temp_c=27.0, ngspice="ngs
 
     deck = folder / "model.cir"
     deck.write_text(block_deck(header, netlist, top))
-    with Session(deck, ngspice, log=folder / "model.log") as session:
-        values, sweeps = block_runs(session, folder, lo_amp, flo, f_if)
+    pins_deck_path = folder / "model_pins.cir"
+    pins_deck_path.write_text(pins_deck(header, netlist, top))
+    with Session(deck, ngspice, log=folder / "model.log") as session, \
+            Session(pins_deck_path, ngspice, log=folder / "model_pins.log") as pins:
+        values, sweeps = block_runs(session, pins, folder, lo_amp, flo, f_if)
 
     # gain, the row's own path
     figures, gain, commutation = gain_model(values, sweeps, lo_amp, flo, f_if)

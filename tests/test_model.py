@@ -373,5 +373,18 @@ def test_block_runs_fail_on_bad_ngspice_output(tmp_path, mode, message):
     deck.write_text("title\n.end\n")
     fake = [sys.executable, str(CASES / "model_fake_ngspice.py"), mode]
     with pytest.raises(SimulationError, match=message):
-        with Session(deck, fake, timeout=20) as session:
-            model_bench.block_runs(session, tmp_path, 0.3, 2.4e9, 10e6)
+        with Session(deck, fake, timeout=20) as session, \
+                Session(deck, fake, timeout=20) as pins:
+            model_bench.block_runs(session, pins, tmp_path, 0.3, 2.4e9, 10e6)
+
+
+def test_pin_driven_macro_and_noise_parts_stay_out_of_the_sweep_deck(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt lemixtrim vdd vss\nxcore vdd vss lemixtrim_core\n.ends\n")
+    sweeps = model_bench.block_deck(tmp_path / "h.spice", tmp_path / "n.spice", top)
+    pins = model_bench.pins_deck(tmp_path / "h.spice", tmp_path / "n.spice", top)
+
+    assert "xpins" not in sweeps and "noise_parts" not in sweeps
+    assert "vlodiff" in sweeps and "vrfdiff" in sweeps
+    assert "xpins vdd vss" in pins and "noise_parts.spice" in pins
+    assert "vtrim5 trim5_s 0 {vdd}" in pins and "vtrim5 trim5_s 0 {vdd}" in sweeps
