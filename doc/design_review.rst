@@ -162,8 +162,9 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - Every bench was timed at tt without and with each drawn block before its layout key was
        set, and the clean-clone CI time is recorded. The DAC-crossed fault aims at the project
        row trim_direction, one op run a corner.
-     - The timing table of the README and its CI time; the ``dac_crossed`` fault of
-       signoff/lemixtrim.toml against spec:trim_direction. The on-chip trim's short CI set and
+     - The timing table of the README and its CI time (22 min 33 s on a clean clone of commit
+       0a72da3, after the model's pin-driven macro moved out of its sweep deck); the
+       ``dac_crossed`` fault of signoff/lemixtrim.toml against spec:trim_direction. The on-chip trim's short CI set and
        its make target come with that step.
    * - 16
      - Settling after the reset to midscale and the exchange did not close at ss.

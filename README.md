@@ -413,10 +413,20 @@ model and the noise bench each simulate two or three copies of the macro. The mo
 benches carry their own time limits (`minutes`) in signoff/lemixtrim.toml. The DAC-crossed fault
 now reruns one op run a corner instead of the 30 trim samples.
 
-`signoff run -v signoff/lemixtrim.toml` alone, with nothing beside it, took 25 min 21 s on
+The model's figure in the table is from a block deck that held both the opened macro and a
+second macro driven from its pins, with the noise parts, so each of its LO sweeps solved about
+1000 devices. The pin-driven macro and the noise parts now run in a deck of their own beside the
+sweeps (lemixtrim/model_bench.py, `pins_deck`), and the model bench with all three blocks
+extracted took 162 s at tt, 175 s at ss and 164 s at ff (`signoff sim signoff/lemixtrim.toml
+model --corner C`, the three corners side by side), with the same figures to five digits as the
+single deck.
+
+`signoff run -v signoff/lemixtrim.toml` alone, with the single model deck, took 25 min 21 s on
 the 8-core machine: 1231 s for its rows and 290 s for its three fault reruns, with 143 min of
 CPU time. Its last long runs leave cores idle, so `make check` runs the blocks' configurations
-and the schematic column (3 min 31 s alone) beside it.
+and the schematic column beside it. With the model split, `.ci/run` on a clean clone of commit
+0a72da3 with an empty HOME took 22 min 33 s on the 8-core machine (`make check` 1353 s), and
+all four configurations ended in SIGNOFF PASS.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.

@@ -200,3 +200,14 @@ does not hold for such a spectrum. The DAC's flicker is now taken from its fall 
 frequencies, which is zero where the spectrum does not fall, and its white part stays in the
 held run, where it already was. The switching pair's spectrum still has to fall, and the
 estimate stops if it rises.
+
+## CI past 30 minutes on the model's LO sweeps
+
+The first clean-clone CI run with all three blocks extracted (commit acd1638) was still in the
+specification phase of signoff/lemixtrim.toml after 30 minutes, with the three model runs last
+and about 700 s each while the other configurations shared the cores. The model's block deck held
+the opened macro for the LO sweeps and also a second macro driven from its pins, with the noise
+parts, so each point of every sweep solved about 1000 devices, of which the sweeps needed fewer
+than half. The pin-driven macro and the noise parts now run in a second ngspice session
+(lemixtrim/model_bench.py, `pins_deck`). The model bench at tt went from 365 s to 162 s with the
+same figures to five digits, and the clean-clone CI run of commit 0a72da3 took 22 min 33 s.
