@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from parts import (LAYER, TAP, POLY_PAST_DIFF, box, gate_bar, label, mim, mos, mos_width, ntap,
-                   pmos, ptap, resistor, snap, via, via_stack, write_block)
+from parts import (LAYER, TAP, POLY_PAST_DIFF, box, centre, column, gate_bar, label, mim, mos,
+                   mos_width, ntap, pmos, ptap, resistor, snap, via, via_stack, write_block)
 
 # tail reference fingers, one against the 40 of each tail
 REF_FINGERS = 1
@@ -45,7 +45,6 @@ BAR = 0.33
 # a poly bridge
 PMOS_BAR_GAP = 0.155
 CHANNEL = 2 * PMOS_BAR_GAP + BAR
-COLUMN_METAL = 0.115
 RING = 0.5
 RING_GAP = 0.6
 
@@ -63,10 +62,6 @@ MIDDLE = 7.0
 CC_GAP = 2.0
 RB_X = {"inner": 3.0, "outer": 2.0}
 CM_RISER_X = 5.0
-
-
-def centre(span):
-    return (span[0] + span[1]) / 2
 
 
 def tap_ring(cell, strip, x0, x1, ys, y_top):
@@ -93,7 +88,7 @@ def finger_row(cell, device, x0, y0, width, length, nets, supply, strip_edge, ba
     for x, net in zip(row["columns"], nets):
         if net == supply:
             low, high = (strip_edge - 0.1, y0) if below else (top, strip_edge + 0.1)
-            box(cell, "met1", x - COLUMN_METAL, low, x + COLUMN_METAL, high)
+            column(cell, x, low, high)
         else:
             bar = bars[net]
             via(cell, "via", x - 0.16, bar[0], x + 0.16, bar[1])
@@ -215,8 +210,8 @@ def draw_nmos(cell):
         box(cell, "rpm", x0 - 0.25, low - 0.29, x1 + 0.25, high + 0.29)
 
     # replica source to r_tail, drain to r_lo; r_tail's far end to the ring
-    box(cell, "met1", source - COLUMN_METAL, replica_top, source + COLUMN_METAL, line1)
-    box(cell, "met1", drain - COLUMN_METAL, replica_top, drain + COLUMN_METAL, line2)
+    column(cell, source, replica_top, line1)
+    column(cell, drain, replica_top, line2)
     x = centre((tail[0][0], tail[0][2]))
     box(cell, "met1", x - 0.3, line1, x + 0.3, s3 + 0.1)
     plan["vt"] = (source, line1 - 1.0)

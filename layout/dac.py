@@ -1,7 +1,7 @@
 import sys
 
 from parts import (CONTACT, DIFF_END, IMPLANT_OVER_DIFF, TAP, box, cuts, finger_pitch, gate_bar,
-                   label, mos, mos_width, ntap, pmos, ptap, via, via_stack, write_block)
+                   column, label, mos, mos_width, ntap, pmos, ptap, via, via_stack, write_block)
 
 # unit sinks, two to a diffusion with the source column shared
 UNIT_WIDTH = 7.0
@@ -63,10 +63,6 @@ def slots():
     return grid
 
 
-def column_down(cell, x, y0, y1):
-    box(cell, "met1", x - 0.115, y0, x + 0.115, y1)
-
-
 def gate_contact(cell, x, bar_y):
     """mcon, met1 pad and via on the li of a gate bar's contacts at x."""
     middle = bar_y + 0.165
@@ -107,10 +103,10 @@ def draw_array(cell, bus_x):
 
         # sources, and the drains of dummies and the spare, down to the strip
         for x in sources:
-            column_down(cell, x, tap_y + TAP - 0.1, diff_y)
+            column(cell, x, tap_y + TAP - 0.1, diff_y)
         for x, name in zip(drains, names):
             if name in ("dummy", "spare"):
-                column_down(cell, x, tap_y + TAP - 0.1, diff_y)
+                column(cell, x, tap_y + TAP - 0.1, diff_y)
 
         # dummy and spare gates tied to the strip below
         for (left, right), name in zip(gates, names):
@@ -176,8 +172,8 @@ def draw_bit(cell, bit, x0, diff_y, tail_bottom):
     rail, output = lower["columns"]
     gate_left, gate_right = lower["gates"][0]
     box(cell, "poly", gate_left, diff_y + INVERTER_WIDTH, gate_right, diff_y + PMOS_Y)
-    column_down(cell, rail, diff_y - BELOW - 0.1, diff_y)
-    column_down(cell, upper["columns"][0], upper["y1"], diff_y + NTAP[0] + 0.1)
+    column(cell, rail, diff_y - BELOW - 0.1, diff_y)
+    column(cell, upper["columns"][0], upper["y1"], diff_y + NTAP[0] + 0.1)
     box(cell, "li", output - 0.085, lower["y1"], output + 0.085, diff_y + PMOS_Y)
     gate_bar(cell, gate_left, trim_x + PAD, diff_y + GATE_PAD_Y, trim_x - PAD, trim_x + PAD)
     gate_contact(cell, trim_x, diff_y + GATE_PAD_Y)
@@ -203,7 +199,7 @@ def draw_bit(cell, bit, x0, diff_y, tail_bottom):
     box(cell, "met3", tail - BUS / 2, tail_bottom, tail + BUS / 2, landing + 0.2)
     for x, line in ((outp, OUTP_LINE), (outn, OUTN_LINE)):
         centre = diff_y + (line[0] + line[1]) / 2
-        box(cell, "met1", x - 0.115, pair["y1"], x + 0.115, centre + 0.2)
+        column(cell, x, pair["y1"], centre + 0.2)
         via_stack(cell, x, centre, "met1", "met3", 0.4, 0.4)
     return trim_x, outn
 

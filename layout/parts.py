@@ -125,6 +125,19 @@ def mos_width(fingers, length):
     return 2 * DIFF_END + (fingers + 1) * CONTACT + fingers * (2 * GATE_TO_CONTACT + length)
 
 
+# half-width of a finger's met1 column, as mos draws it
+COLUMN_HALF = 0.115
+
+
+def centre(span):
+    return (span[0] + span[1]) / 2
+
+
+def column(cell, x, y0, y1):
+    """Met1 from y0 to y1 at a finger's column x, as wide as mos draws it."""
+    box(cell, "met1", x - COLUMN_HALF, y0, x + COLUMN_HALF, y1)
+
+
 def mos(cell, x0, y0, width, length, fingers):
     """NMOS fingers on one diffusion from (x0, y0), each column contacted up to met1.
 
@@ -141,7 +154,7 @@ def mos(cell, x0, y0, width, length, fingers):
     for x in columns:
         box(cell, "li", x - CONTACT / 2, y0 - 0.02, x + CONTACT / 2, y0 + width + 0.02)
         cuts(cell, "licon", x - CONTACT / 2, y0 + 0.06, x + CONTACT / 2, y0 + width - 0.06)
-        box(cell, "met1", x - 0.115, y0, x + 0.115, y0 + width)
+        column(cell, x, y0, y0 + width)
         # the column's met1 is only 0.03 um wider than an mcon, so its ends need 0.06 um
         cuts(cell, "mcon", x - CONTACT / 2, y0 + 0.06, x + CONTACT / 2, y0 + width - 0.06)
 

@@ -2,7 +2,7 @@ import sys
 
 import gdstk
 
-from parts import (TAP, IMPLANT_OVER_DIFF, box, cuts, gate_bar, label, mos, mos_width, ptap, resistor,
+from parts import (TAP, IMPLANT_OVER_DIFF, box, centre, cuts, gate_bar, label, mos, mos_width, ptap, resistor,
                    snap, via)
 
 FINGER = 3.2
@@ -43,10 +43,6 @@ RES_TO_DIFF = 0.58
 GROUPS = [("dummy", 1), ("B", 2), ("A", 4), ("B", 4), ("A", 4), ("B", 4), ("A", 2), ("dummy", 1)]
 NETS = {"A": {"drain": "IOP", "gate": "GRFP", "source": "SP"},
         "B": {"drain": "ION", "gate": "GRFN", "source": "SN"}}
-
-
-def centre(span):
-    return (span[0] + span[1]) / 2
 
 
 def via_cut(cell, x, y):

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from parts import (TAP, CONTACT, DIFF_END, box, gate_bar, label, mos, mos_width, ptap, snap, via,
-                   via_stack)
+from parts import (TAP, COLUMN_HALF, CONTACT, DIFF_END, box, column, gate_bar, label, mos,
+                   mos_width, ptap, snap, via, via_stack)
 
 WIDTH = 9.0
 LENGTH = 0.15
@@ -23,7 +23,6 @@ BAR = 0.33
 BAR_OFFSET = 0.34
 DUMMY_BAR_OFFSET = 0.13
 PAD = 0.32
-COLUMN_HALF = 0.115
 LI_HALF = CONTACT / 2
 JOG = 0.23
 SPACE = 0.15
@@ -36,10 +35,6 @@ STRAP_END = LANDING - PAD / 2 - SPACE
 # fingers that take GLOP from the bar below, counted from the left
 LOWER_BOTTOM = {0, 1, 4, 5}
 UPPER_BOTTOM = {2, 3, 6, 7}
-
-
-def column(cell, x, y0, y1):
-    box(cell, "met1", x - COLUMN_HALF, y0, x + COLUMN_HALF, y1)
 
 
 def pad(cell, x, y0):

@@ -2,7 +2,8 @@ import sys
 
 import gdstk
 
-from parts import TAP, IMPLANT_OVER_DIFF, POLY_PAST_DIFF, box, gate_bar, label, mos, mos_width, ptap, snap, via, via_stack
+from parts import (TAP, COLUMN_HALF, IMPLANT_OVER_DIFF, POLY_PAST_DIFF, box, column, gate_bar,
+                   label, mos, mos_width, ptap, snap, via, via_stack)
 
 WIDTH = 7.0
 LENGTH = 2.0
@@ -11,7 +12,6 @@ FINGERS = 42
 # tap to diffusion, leaving room for the dummy gate ties
 MARGIN = 0.62
 BAR = 0.33
-COLUMN_METAL = 0.115
 
 # both sub-rows' fingers end on one gate bar in this gap
 CHANNEL = 2 * POLY_PAST_DIFF + BAR
@@ -66,8 +66,8 @@ def draw(lib):
     # sources and dummy columns to the taps
     for index in list(range(1, FINGERS, 2)) + [0, FINGERS]:
         x = columns[index]
-        box(cell, "met1", x - COLUMN_METAL, TAP - 0.1, x + COLUMN_METAL, lower_y)
-        box(cell, "met1", x - COLUMN_METAL, upper_top, x + COLUMN_METAL, top_tap + 0.1)
+        column(cell, x, TAP - 0.1, lower_y)
+        column(cell, x, upper_top, top_tap + 0.1)
 
     # upper drains
     for pair, device in enumerate(UPPER_PAIRS):
@@ -79,7 +79,7 @@ def draw(lib):
     for pair, device in enumerate(LOWER_PAIRS):
         x = columns[2 + 2 * pair]
         riser = x + sign(x) * (columns[1] - columns[0]) / 2
-        left, right = sorted((x - sign(x) * COLUMN_METAL, riser + sign(x) * RISER / 2))
+        left, right = sorted((x - sign(x) * COLUMN_HALF, riser + sign(x) * RISER / 2))
         box(cell, "met1", left, lower_top - 0.1, right, lower_top + VIA_PAD)
         via(cell, "via", riser - RISER / 2, lower_top, riser + RISER / 2, lower_top + VIA_PAD)
         if NETS[device] == "SP":

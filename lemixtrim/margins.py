@@ -30,9 +30,9 @@ def replica(devices):
     return found
 
 
-def current(fingers, scale):
-    """Sum of the fingers' drain currents, as one ngspice expression."""
-    terms = " + ".join(f"abs({finger.parameter('id')})" for finger in fingers)
+def current(fingers, scale, parameter="id"):
+    """Sum of the fingers' drain currents (or another parameter), as one ngspice expression."""
+    terms = " + ".join(f"abs({finger.parameter(parameter)})" for finger in fingers)
     return f"({terms}) * {scale:.9g}"
 
 

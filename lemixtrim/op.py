@@ -30,8 +30,7 @@ def operating_point(devices):
                   and channel in (None, device.drain, device.source)]
         if not chosen:
             raise NetlistError(f"no {group} device with gate {gate} and channel {channel}")
-        terms = " + ".join(f"abs({device.parameter(parameter)})" for device in chosen)
-        return f"({terms}) * {scale:g}"
+        return margins.current(chosen, scale, parameter)
 
     # an extracted diode is 22 fingers, each with NDAC on either channel end
     diode = [device for device in devices

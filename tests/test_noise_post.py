@@ -1,8 +1,12 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from lemixtrim import noise_post
+from lemixtrim.devices import logical_lines
+
+ROOT = Path(__file__).resolve().parents[1]
 
 KT_300 = noise_post.BOLTZMANN * 300.0
 F_IF, F_HIGH = noise_post.IF_HZ, noise_post.HIGH_HZ
@@ -216,3 +220,21 @@ def test_missing_new_records_fail(tmp_path, capsys, record):
     (tmp_path / record).unlink()
     assert noise_post.main([str(tmp_path)]) == 1
     assert record in capsys.readouterr().err
+
+
+def test_noise_parts_switches_are_sized_as_the_quads():
+    """bench/noise_parts.spice copies one switching pair; its devices must follow the quad's."""
+    def sizes(path, names):
+        found = {}
+        for line in logical_lines((ROOT / path).read_text()):
+            words = line.lower().split()
+            if words[0] in names:
+                found[words[0]] = words[5:]
+        assert set(found) == set(names), f"{path}: missing {set(names) - set(found)}"
+        return found
+
+    quad = sizes("netlist/lemixtrim_quad.spice", ("xm5", "xm6", "xm7", "xm8"))
+    parts = sizes("bench/noise_parts.spice", ("xsw_p", "xsw_n"))
+    assert len({tuple(words) for words in quad.values()}) == 1
+    for words in parts.values():
+        assert words == quad["xm5"]

@@ -37,7 +37,7 @@ def test_tail_current_sums_fingers_in_either_terminal_order():
 
     assert "xcore.x1." in lets["op_tail_p_ua"] and "xcore.x2." in lets["op_tail_p_ua"]
     assert "xcore.x3." not in lets["op_tail_p_ua"]
-    assert lets["op_tail_n_ua"] == "(abs(@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[id])) * 1e+06"
+    assert lets["op_tail_n_ua"] == "(abs(@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[id])) * 1000000"
 
 
 def test_gm_is_summed_by_gate_in_millisiemens():
