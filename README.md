@@ -426,7 +426,8 @@ the 8-core machine: 1231 s for its rows and 290 s for its three fault reruns, wi
 CPU time. Its last long runs leave cores idle, so `make check` runs the blocks' configurations
 and the schematic column beside it. With the model split, `.ci/run` on a clean clone of commit
 0a72da3 with an empty HOME took 22 min 33 s on the 8-core machine (`make check` 1353 s), and
-all four configurations ended in SIGNOFF PASS.
+all four configurations ended in SIGNOFF PASS. The last such run, of commit c1ba4ea, took
+21 min 16 s (`make check` 1276 s), with the same verdicts and an empty signoff/pending.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
