@@ -8,7 +8,7 @@ DEPS := build/deps.stamp
 BLOCKS := core bias dac
 GDS := $(BLOCKS:%=build/lemixtrim_%.gds)
 
-.PHONY: deps arguments signoff-blocks signoff-macro schematic-runs sim op trim trim-all drift noise model crossings dac gds layout layout-png test signoff \
+.PHONY: deps arguments signoff-blocks signoff-macro sim op trim trim-all drift noise noise-check model crossings dac gds layout layout-png test signoff \
 	schematic datasheet datasheet-check im2 check pending
 
 # pinned python packages, installed once for every target that runs python
@@ -47,6 +47,10 @@ dac: $(GDS)
 im2: gds
 	signoff sim im2/lemixtrim_im2.toml im2 --corner tt --out build/im2
 
+# the injected-noise check of the noise method, run once outside ci
+noise-check: $(GDS)
+	signoff run noisecheck/lemixtrim_noisecheck.toml --out build/noise-check
+
 crossings: $(GDS)
 	signoff run crossings/lemixtrim_crossings.toml --out build/crossings
 
@@ -71,11 +75,11 @@ layout-png: gds
 	@set -e; for block in $(BLOCKS); do \
 		$(PYTHON) layout/picture.py build/lemixtrim_$$block.gds doc/layout_$$block.png; done
 
-# the schematic column of the datasheet
-schematic: $(GDS) schematic-runs
-
-schematic-runs:
+# the schematic column of the datasheet, outside ci: every bench again on the blocks'
+# schematics, written into the committed record that the datasheet reads
+schematic: $(GDS)
 	signoff sim $(CONFIG) mixer op trim drift noise dac model --schematic --out build/schematic
+	$(PYTHON) -m lemixtrim.schematic_record --run build/schematic --out results/schematic.csv
 
 # written from the reports of the last signoff runs, never from typed figures
 datasheet: $(DEPS)
@@ -103,8 +107,8 @@ signoff-macro:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# the macro's run leaves cores idle while its last long runs finish, so the blocks' runs and the
-# schematic column share the machine with it; each keeps its output together
+# the macro's run leaves cores idle while its last long runs finish, so the blocks' runs share
+# the machine with it; each keeps its output together
 check: test gds
-	$(MAKE) --no-print-directory -j3 -O signoff-macro signoff-blocks schematic-runs
+	$(MAKE) --no-print-directory -j2 -O signoff-macro signoff-blocks
 	$(MAKE) --no-print-directory datasheet-check pending

@@ -184,3 +184,82 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - low
      - Kit sky130hd buffers at transistor level between the bridges and the pins.
      - Covered by the on-chip trim step: the on-chip trim bench's netlist, read.
+
+Round 4: the on-chip trim's decision, the noise estimate, area and CI time
+--------------------------------------------------------------------------
+
+The fourth round of the plan's review found findings 19 to 25. This step, one noise method and
+CI time, covers findings 20 and 25; the on-chip trim step covers 19, 21, 22 and 23, and the
+top-level step 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 19
+     - The comparator's decision-noise budget could not hold behind a 1.2 ns low-pass, because the
+       mixer's own output noise alone is about 0.25 mV rms over that bandwidth.
+     - high
+     - A low-pass near 8 ns, with each share of the budget printed apart.
+     - Covered by the on-chip trim step: the comparator bench's noise estimate with its shares
+       and the model's on-chip residual. The mixer's output noise that it uses is the one noise
+       method's (``output_noise_nv`` of the noise bench).
+   * - 20
+     - The noise bench credited the source with 2/pi times the held gain, so its estimate was
+       0.8 to 1.1 dB below the model's and optimistic.
+     - high
+     - One method for both benches, summed by ``noise_post.dsb_noise``: the source converts as
+       the transistors do (the noise bench from a transient of its own, the model from its own
+       gain), noise before the quad folds through the commutation's harmonics with the
+       common-source nets' filter at each, noise after the quad adds as it is, the flicker terms
+       as before.
+     - ``tests/test_noise_post.py`` gives each rule a known case (a source conversion halved, a
+       sine and a square commutation with and without the filter, noise after the quad raised,
+       a phase that adds switching noise) and bad held runs that must fail;
+       ``tests/test_noise_check.py`` tests the injected-noise bench's spectrum and prediction.
+       The noise bench and the model bench at tt, ss and ff in ``signoff run
+       signoff/lemixtrim.toml``, whose figures differ by the model's gain error (README, Noise
+       figure); the injected-noise run of ``make noise-check``, recorded in the README's
+       section Noise figure.
+   * - 21
+     - The strobe fired before a 32 LSB jump had settled, and the lag follows each pass's own
+       code path.
+     - medium
+     - Three clocks a decision, the strobe 2.5 clocks after the code change, a low-pass near
+       8 ns.
+     - Covered by the on-chip trim step: the comparator bench's settling at ss, the controller's
+       bench and the on-chip trim bench at ss.
+   * - 22
+     - A comparator tail on NDAC would move every DAC current.
+     - medium
+     - The comparator's own leg on the mirror gate PD, now a port of the bias block.
+     - Covered by the on-chip trim step: the DAC step at the first decision after CEN rises and
+       the output's step when CEN falls.
+   * - 23
+     - The comparator's front end could not meet kT/C, the load on the outputs and the cross
+       switch's noise together.
+     - medium
+     - A design point near 0.1 pF a side, 75 kohm loads, a 13 uA tail and a cascoded pair.
+     - Covered by the on-chip trim step: the comparator bench's input capacitance and noise
+       shares at tt, ss and ff.
+   * - 24
+     - The three landed blocks alone take 0.0248 mm2, past 0.02 mm2 for the whole macro.
+     - medium
+     - The macro's area becomes a figure of signoff/macro.toml with a target of 0.025 mm2.
+     - Covered by the top-level step: the area figure of signoff/macro.toml.
+   * - 25
+     - CI took 30.5 min on a clean clone on one machine before the on-chip trim, with no saving
+       named.
+     - medium
+     - The schematic column left ``make check`` for ``make schematic``, whose figures are the
+       committed record results/schematic.csv that the datasheet reads; the trim and drift
+       transients run at a 10 ps maximum step.
+     - doc/ci_time.md: the step comparison (no offset moved by more than 1.4 uV, no code
+       changed) and the clean-clone CI times before and after with each saving's share;
+       ``tests/test_make.py`` (``make check`` runs no schematic bench, ``make schematic`` runs
+       the command that its record names).

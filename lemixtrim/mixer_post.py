@@ -15,13 +15,13 @@ OUT_FLOOR_V = 1e-9
 RECORD_NAME = "mixer.txt"
 
 
-def measure(path):
+def windowed(path):
+    """The differential output and rf pins on a uniform grid over the record's last window."""
     record = read_wrdata(path)
     time = record["time"]
     out = record["v(outp)"] - record["v(outn)"]
     rf = record["v(rfp)"] - record["v(rfn)"]
 
-    # window and uniform grid
     top = LO_HZ + max(IF_MHZ) * 1e6
     try:
         start, stop = last_window(time, WINDOW_S, top, settle=SETTLE_S)
@@ -29,6 +29,23 @@ def measure(path):
         raise MeasurementError(f"{path}: {error}") from None
     out_grid, step = resample(time, out, start, stop, GRID_POINTS)
     rf_grid, _ = resample(time, rf, start, stop, GRID_POINTS)
+    return out_grid, rf_grid, step
+
+
+def emf_conversion(path, emf_amplitude, if_mhz=IF_MHZ[0]):
+    """Output at the if per volt of the rf source's differential emf, from the same record."""
+    if not emf_amplitude > 0:
+        raise MeasurementError(f"rf emf amplitude of {emf_amplitude} V")
+    out_grid, _, step = windowed(path)
+    out_amplitude = tone_amplitude(out_grid, if_mhz * 1e6, step)
+    if out_amplitude < OUT_FLOOR_V:
+        raise MeasurementError(f"{path}: no output tone at {if_mhz} MHz"
+                               f" ({out_amplitude:.3g} V, below {OUT_FLOOR_V:g} V)")
+    return out_amplitude / emf_amplitude
+
+
+def measure(path):
+    out_grid, rf_grid, step = windowed(path)
 
     # conversion gain per tone
     figures = {}

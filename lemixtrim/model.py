@@ -2,9 +2,6 @@ import math
 
 import numpy as np
 
-from lemixtrim.noise_post import (BOLTZMANN, SOURCE_OHMS, excess_flicker, split_flicker,
-                                  switch_flicker_noise, switching_noise)
-
 
 class ModelError(ValueError):
     pass
@@ -156,40 +153,6 @@ def conversion_gain(k_in, eta, held_gain_if, node_factor=1.0):
         if not value > 0:
             raise ModelError(f"{name} must be positive, got {value}")
     return k_in * (2 / math.pi) * eta * held_gain_if * node_factor
-
-
-def noise_figure(values, temp_c):
-    """DSB noise figure from the held core's .noise, referred through the model's own gain."""
-    kt = BOLTZMANN * (temp_c + 273.15)
-    white, flicker = split_flicker(values["onoise_if"] ** 2, values["onoise_high"] ** 2,
-                                   values["gain_emf_if"], values["gain_emf_high"])
-    device = white - values["gain_emf_if"] ** 2 * 4 * kt * SOURCE_OHMS
-    if device < 0:
-        raise ModelError("white output noise is below the source's share")
-
-    # both sidebands, through the model's conversion from the emf
-    conversion = values["conversion_from_emf"]
-    source = 2 * conversion ** 2 * 4 * kt * SOURCE_OHMS
-
-    # switching pairs, at the lo amplitude and load that the block runs measured
-    switches = switching_noise(kt, values["load_drop_v"] / values["load_ohms"],
-                               values["lo_gate_v"], values["load_ohms"])
-
-    # flicker that reaches the if without commutation: the dac's, and the switches' through
-    # the model's own steering slope
-    dac_flicker = excess_flicker(values["dac_noise_if"] ** 2, values["dac_noise_high"] ** 2)
-    _, pair_flicker = split_flicker(values["pair_noise_if"] ** 2, values["pair_noise_high"] ** 2,
-                                    1.0, 1.0)
-    switch_flicker = switch_flicker_noise(values["load_drop_v"], values["steering_slope"],
-                                          pair_flicker)
-    total = source + device + switches + dac_flicker + switch_flicker
-    return {
-        "nf_dsb_db": 10 * math.log10(total / source),
-        "noise_white_v2_hz": white,
-        "noise_flicker_v2_hz": flicker,
-        "noise_dac_v2_hz": values["dac_noise_if"] ** 2,
-        "noise_switch_flicker_v2_hz": switch_flicker,
-    }
 
 
 def im2_coefficient(cubic, square_cm, slope, draw):

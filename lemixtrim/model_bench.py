@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lemixtrim import mixer_post, model
+from lemixtrim import mixer_post, model, noise_post
 from lemixtrim.command import FIXTURE, ROOT, TOP, bench_main
 from lemixtrim.devices import NetlistError, logical_lines, spice_number
 from lemixtrim.mismatch import Draws, core_parts
@@ -39,14 +39,20 @@ class BenchError(Exception):
     pass
 
 
-def mixer_conditions(deck=MIXER_DECK):
-    """lo_amp and flo of the mixer deck, so the model sees the bench's own lo."""
+def mixer_parameters(deck=MIXER_DECK):
+    """The .param values of the mixer deck, so the benches see its own lo and rf."""
     values = {}
     for line in logical_lines(Path(deck).read_text()):
         if line.lower().startswith(".param"):
             for word in line.split()[1:]:
                 key, _, value = word.partition("=")
                 values[key.lower()] = value
+    return values
+
+
+def mixer_conditions(deck=MIXER_DECK):
+    """lo_amp and flo of the mixer deck, so the model sees the bench's own lo."""
+    values = mixer_parameters(deck)
     try:
         return spice_number(values["lo_amp"]), spice_number(values["flo"])
     except KeyError as missing:
@@ -90,6 +96,7 @@ def block_deck(header, netlist, top):
         "cloadp outp 0 0.5p",
         "cloadn outn 0 0.5p",
         "iprobe 0 outp dc 0",
+        "iout outn outp dc 0 ac 0",
         "rpinrfp rfp 0 50",
         "rpinrfn rfn 0 50",
         "rpinlop lop 0 50",
@@ -297,11 +304,9 @@ def parts_noise(session, values, common_modes, f_if):
     return found
 
 
-def block_runs(session, pins, folder, lo_amp, flo, f_if):
+def dc_runs(session):
+    """Offset at codes 32 and 31, the load drop, and a known current into outp."""
     values = {}
-    common_modes = settle_holds(session)
-
-    # dc: offset at codes 32 and 31, and a known current into outp
     names = ["offset_32", "drop_v"]
     values.update(session.run([
         "op", "let offset_32 = v(outp)-v(outn)", "let drop_v = v(vdd)-(v(outp)+v(outn))/2",
@@ -319,8 +324,12 @@ def block_runs(session, pins, folder, lo_amp, flo, f_if):
         f"alter iprobe dc={PROBE_A:g}", "op", "let outp_probe = v(outp)", "print outp_probe",
         "alter iprobe dc=0",
     ], ["outp_base", "outp_probe"]))
+    return values
 
-    # held core: ac from the gm gates
+
+def held_gains(session, flo, f_if):
+    """The held core's gain from the gm gates at the if, the pole and the rf, and from the emf."""
+    values = {}
     held = "(v(outp)-v(outn))/(v(grfp)-v(grfn))"
     for label, frequency in (("if", f_if), ("pole", POLE_HZ), ("rf", flo + f_if)):
         commands, names = ac_point(frequency, {
@@ -332,8 +341,12 @@ def block_runs(session, pins, folder, lo_amp, flo, f_if):
     values.update(session.run(commands, names))
     commands, names = ac_point(HIGH_HZ, {"gain_emf_high": "abs(v(outp)-v(outn))"})
     values.update(session.run(commands, names))
+    return values
 
-    # coupling networks of the pin-driven macro
+
+def pin_networks(pins, flo, f_if, lo_amp):
+    """The coupling networks of the pin-driven macro, and the lo amplitude at the quad gates."""
+    values = {}
     pins.run(["alter vrfb acmag=1"])
     commands, names = ac_point(flo + f_if, {
         "k_in": "abs(v(xpins.grfp)-v(xpins.grfn))/abs(v(rfp_b)-v(rfn_b))",
@@ -345,15 +358,87 @@ def block_runs(session, pins, folder, lo_amp, flo, f_if):
     values.update(pins.run(commands, names))
     pins.run(["alter vlob acmag=0"])
     values["lo_gate_v"] = values["k_lo"] * 2 * lo_amp
+    return values
 
-    # held core's total output noise at the if and well above the flicker corner
-    for label, frequency in (("if", f_if), ("high", HIGH_HZ)):
-        values.update(session.run([
-            f"noise v(outp, outn) vin lin 1 {frequency:g} {frequency:g}",
-            f"let onoise_{label} = onoise_spectrum", f"print onoise_{label}",
-        ], [f"onoise_{label}"]))
 
-    values.update(parts_noise(pins, values, common_modes, f_if))
+def held_phase(session, difference, label, f_if):
+    """Held transfer from the emf at the if, and the output noise at the if and at HIGH_HZ."""
+    commands = [f"alter vlodiff dc={difference:.9g}", f"ac lin 1 {f_if:g} {f_if:g}",
+                f"let t_re_{label} = real(v(outp)-v(outn))", f"print t_re_{label}",
+                f"let t_im_{label} = imag(v(outp)-v(outn))", f"print t_im_{label}"]
+    names = [f"t_re_{label}", f"t_im_{label}"]
+    for band, frequency in (("if", f_if), ("high", HIGH_HZ)):
+        commands += [f"noise v(outp, outn) vin lin 1 {frequency:g} {frequency:g}",
+                     f"let on_{band}_{label} = onoise_spectrum", f"print on_{band}_{label}"]
+        names.append(f"on_{band}_{label}")
+    found = session.run(commands, names)
+    return (complex(found[f"t_re_{label}"], found[f"t_im_{label}"]),
+            found[f"on_if_{label}"] ** 2, found[f"on_high_{label}"] ** 2)
+
+
+def noise_runs(session, pins, values, common_modes, f_if, temp_c):
+    """The held runs of the one noise method, as noise_post.dsb_noise takes them.
+
+    The quad is held at the lo's peak at the gates and at the midpoints of a quarter of its
+    cycle; each phase gives the commutation p and the white output noise. The outputs' own
+    impedance gives the loads' and Rcm's noise (4kT Re Zdd), and the noise parts the dac's
+    noise and the switching pairs' flicker.
+    """
+    kt = noise_post.BOLTZMANN * (temp_c + 273.15)
+    lo_peak = values["lo_gate_v"]
+    parts = parts_noise(pins, values, common_modes, f_if)
+
+    # the peak: gain for the pole between the two frequencies, the source's share, Zdd
+    peak, peak_if, peak_high = held_phase(session, lo_peak, "peak", f_if)
+    commands, names = ac_point(HIGH_HZ, {"peak_gain_high": "abs(v(outp)-v(outn))"})
+    gain_high = session.run(commands, names)["peak_gain_high"]
+    session.run(["alter vin acmag=0", "alter iout acmag=1"])
+    commands, names = ac_point(f_if, {"zdd_re": "real(v(outp)-v(outn))"})
+    zdd = session.run(commands, names)["zdd_re"]
+    session.run(["alter iout acmag=0", "alter vin acmag=1"])
+    if not zdd > 0:
+        raise NoiseError(f"the outputs' differential resistance reads {zdd:.4g} ohm")
+
+    def white(output_if, output_high):
+        return noise_post.split_flicker(output_if, output_high, abs(peak), gain_high)[0]
+
+    p = []
+    noise = []
+    for index, theta in enumerate(noise_post.quarter_phases()):
+        transfer, output_if, output_high = held_phase(session, lo_peak * math.sin(theta),
+                                                      str(index), f_if)
+        p.append((transfer / peak).real)
+        noise.append(white(output_if, output_high))
+    session.run([f"alter vlodiff dc={HOLD_V:g}"])
+
+    dac_white = parts["dac_noise_high"] ** 2
+    _, pair_flicker = noise_post.split_flicker(parts["pair_noise_if"] ** 2,
+                                               parts["pair_noise_high"] ** 2, 1.0, 1.0)
+    slope = noise_post.steering_slope(p, lo_peak)
+    return {
+        "p": p,
+        "white": noise,
+        "white_peak": white(peak_if, peak_high),
+        "source_held": abs(peak) ** 2 * 4 * kt * noise_post.SOURCE_OHMS,
+        "post_white": 4 * kt * zdd + dac_white,
+        "dac_flicker": noise_post.excess_flicker(parts["dac_noise_if"] ** 2, dac_white),
+        "switch_flicker": noise_post.switch_flicker_noise(values["drop_v"], slope, pair_flicker),
+        "steering_slope": slope,
+        "zdd_ohm": zdd,
+        "dac_white": dac_white,
+    }
+
+
+def block_runs(session, pins, folder, lo_amp, flo, f_if, temp_c):
+    common_modes = settle_holds(session)
+    values = dc_runs(session)
+    values.update(held_gains(session, flo, f_if))
+    values.update(pin_networks(pins, flo, f_if, lo_amp))
+    # a noise run that fails is reported by the noise path, and never voids the gain
+    try:
+        values["noise"] = noise_runs(session, pins, values, common_modes, f_if, temp_c)
+    except NoiseError as error:
+        values["noise_error"] = str(error)
 
     # lo difference swept at two gate differences, then the gate difference swept
     folder = Path(folder)
@@ -370,15 +455,21 @@ def block_runs(session, pins, folder, lo_amp, flo, f_if):
     return values, sweeps
 
 
-def transient_gain(header, netlist, top, folder, ngspice="ngspice"):
-    """The mixer bench's own deck and post-processing, on the same cells."""
+def mixer_record(header, netlist, top, folder, ngspice="ngspice"):
+    """The mixer bench's own deck on the same cells; the path of its record."""
     circuit, control = mixer_deck(header, netlist, top)
     deck = Path(folder) / "mixer.cir"
     deck.write_text(circuit)
     with Session(deck, ngspice, log=Path(folder) / "mixer.log") as session:
         session.run(control, ["power_mw", "offset_mv"])
+    return Path(folder) / mixer_post.RECORD_NAME
+
+
+def transient_gain(header, netlist, top, folder, ngspice="ngspice"):
+    """The mixer bench's own deck and post-processing, on the same cells."""
+    record = mixer_record(header, netlist, top, folder, ngspice)
     try:
-        return mixer_post.measure(Path(folder) / mixer_post.RECORD_NAME)["cg_db"]
+        return mixer_post.measure(record)["cg_db"]
     except ToneError as error:
         raise BenchError(f"whole-mixer transient: {error}") from None
 
@@ -418,16 +509,16 @@ def gain_model(values, sweeps, lo_amp, flo, f_if):
     return figures, gain, commutation
 
 
-def noise_model(values, gain_from_gate, temp_c, commutation):
+def noise_model(values, gain_from_gate, flo, node_tau, temp_c):
+    """The one noise method with the source converted by the model's own gain."""
+    if "noise_error" in values:
+        raise NoiseError(values["noise_error"])
+    held = dict(values["noise"], f_lo=flo, node_tau=node_tau)
+    figures = noise_post.dsb_noise(held, gain_from_gate * values["k_in_emf"], temp_c)
     load = model.load_resistance(values["outp_base"], values["outp_probe"], PROBE_A)
-    inputs = dict(values)
-    inputs.update(load_ohms=load, load_drop_v=values["drop_v"],
-                  conversion_from_emf=gain_from_gate * values["k_in_emf"],
-                  steering_slope=commutation.slope(values["lo_gate_v"]))
-    figures = model.noise_figure(inputs, temp_c)
     return {"rl_kohm": load / 1e3, "nf_dsb_db": figures["nf_dsb_db"],
-            "noise_dac_nv": math.sqrt(figures["noise_dac_v2_hz"]) * 1e9,
-            "noise_switch_flicker_nv": math.sqrt(figures["noise_switch_flicker_v2_hz"]) * 1e9}
+            "nf_quasi_static_db": figures["nf_quasi_static_db"],
+            "noise_output_nv": figures["output_noise_nv"]}
 
 
 def mismatch_model(values, sweeps, commutation, gain, netlist, corner, draws=DRAWS):
@@ -506,7 +597,7 @@ def run(header, netlist, folder, top=TOP, corner="tt", temp_c=27.0, ngspice="ngs
     pins_deck_path.write_text(pins_deck(header, netlist, top))
     with Session(deck, ngspice, log=folder / "model.log") as session, \
             Session(pins_deck_path, ngspice, log=folder / "model_pins.log") as pins:
-        values, sweeps = block_runs(session, pins, folder, lo_amp, flo, f_if)
+        values, sweeps = block_runs(session, pins, folder, lo_amp, flo, f_if, temp_c)
 
     # gain, the row's own path
     figures, gain, commutation = gain_model(values, sweeps, lo_amp, flo, f_if)
@@ -514,7 +605,8 @@ def run(header, netlist, folder, top=TOP, corner="tt", temp_c=27.0, ngspice="ngs
     figures["cg_error_db"] = abs(figures["cg_db"] - figures["cg_transient_db"])
 
     return estimate(figures, {
-        "noise": lambda: noise_model(values, gain / values["k_in"], temp_c, commutation),
+        "noise": lambda: noise_model(values, gain / values["k_in"], flo,
+                                     figures["node_tau_ps"] * 1e-12, temp_c),
         "offset and iip2": lambda: mismatch_model(values, sweeps, commutation, gain, netlist,
                                                   corner),
     })

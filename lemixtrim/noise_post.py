@@ -1,60 +1,37 @@
+"""One noise method for the noise bench and the model.
+
+Both benches run the same held-quad .noise runs and hand them to dsb_noise, which sums the DSB
+noise figure by three rules:
+
+- the source converts as the transistors convert: the caller gives its conversion from the
+  source's emf to the IF (the noise bench from a transient, the model from its own gain);
+- noise that enters before the quad (the transconductor, its tails and degeneration) reaches the
+  IF folded from every harmonic k of the LO through the commutation p(t), |c_k|^2 each, weighted
+  by the common-source nets' filter |H(k f_LO)|^2; the quad held at phases of the LO cycle gives
+  p(t), and the same runs give the switching pairs' own noise at their crossings;
+- noise that enters after the quad (the loads, Rcm, the DAC) adds at the output as it is.
+
+The flicker terms that reach the IF without commutation (the DAC's, and the switching pairs'
+through the steering slope) are added as they are; the quad moves the transconductor's and the
+tails' flicker to the LO, so the held runs' flicker is left out.
+"""
 import math
-import os
-import re
-import sys
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 1.0
-LO_PEAK_DIFFERENTIAL_V = 0.6
 SOURCE_OHMS = 100.0
 
-# the held run at the if and at a frequency where flicker noise has fallen tenfold
+# the held runs at the if and at a frequency where flicker noise has fallen tenfold
 IF_HZ = 10e6
 HIGH_HZ = 100e6
 
-FILES = {
-    "noise_op.txt": ("vcmrf", "vcmlo", "load_drop_v", "core_current_a"),
-    "noise_rf.txt": ("k_gate_rf",),
-    "noise_if.txt": ("gain_held", "k_gate_if"),
-    "noise_high.txt": ("gain_held_high",),
-    "noise_out.txt": ("onoise_if",),
-    "noise_out_high.txt": ("onoise_high",),
-    "noise_lo.txt": ("k_gate_lo",),
-    "noise_dac.txt": ("dac_noise_if",),
-    "noise_dac_high.txt": ("dac_noise_high",),
-    "noise_pair.txt": ("pair_noise_if",),
-    "noise_pair_high.txt": ("pair_noise_high",),
-}
-
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# held phases at the midpoints of a quarter of the lo cycle; symmetry gives the rest
+PHASES = 24
 
 
 class NoiseError(Exception):
     pass
-
-
-def read_values(path, names):
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: missing")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            match = LINE.match(line)
-            if not match:
-                raise NoiseError(f"{path}:{number}: unparsed line {line.strip()!r}")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise NoiseError(f"{path}:{number}: not a number {match.group(2)!r}")
-            if not math.isfinite(value):
-                raise NoiseError(f"{path}:{number}: {match.group(1)} is {value}")
-            values[match.group(1)] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise NoiseError(f"{path}: no value for {', '.join(missing)}")
-    return values
 
 
 def split_flicker(output_if, output_high, gain_if, gain_high, f_if=IF_HZ, f_high=HIGH_HZ):
@@ -87,6 +64,58 @@ def excess_flicker(spectrum_if, spectrum_high, f_if=IF_HZ, f_high=HIGH_HZ):
     return max(0.0, (spectrum_if - spectrum_high) * f_high / (f_high - f_if))
 
 
+def quarter_phases(count=PHASES):
+    """Lo phases at the midpoints of a quarter cycle, 0 at a crossing and pi/2 at the peak."""
+    if count < 2:
+        raise NoiseError(f"{count} phases are too few for a quarter of the lo cycle")
+    return (np.arange(count) + 0.5) * (math.pi / 2) / count
+
+
+def full_cycle(quarter):
+    """A quarter cycle of the commutation extended by its symmetry: p(pi - t) = p(t) and
+    p(t + pi) = -p(t), on the uniform grid of midpoints over the whole cycle."""
+    quarter = np.asarray(quarter, dtype=float)
+    half = np.concatenate([quarter, quarter[::-1]])
+    return np.concatenate([half, -half])
+
+
+def harmonics(quarter):
+    """{k: |c_k|^2} of the commutation over k = 1, 3, 5, ..., both signs of k summed."""
+    cycle = full_cycle(quarter)
+    count = len(cycle)
+    theta = 2 * math.pi * (np.arange(count) + 0.5) / count
+    found = {}
+    for k in range(1, count // 2, 2):
+        coefficient = np.mean(cycle * np.exp(-1j * k * theta))
+        found[k] = 2 * abs(coefficient) ** 2
+    return found
+
+
+def node_filter(frequency, node_tau):
+    """|H(f)|^2 of the common-source nets, one pole with their held time constant."""
+    if node_tau < 0:
+        raise NoiseError(f"node time constant {node_tau} is negative")
+    return 1 / (1 + (2 * math.pi * frequency * node_tau) ** 2)
+
+
+def fold_factor(quarter, f_lo, node_tau, source_weight=lambda frequency: 1.0):
+    """Sum over the lo's harmonics of |c_k|^2 |H(k f_LO)|^2 S(k f_LO)/S(0).
+
+    A square wave with no filter gives 1, the mean of p^2, by Parseval.
+    """
+    return sum(power * node_filter(k * f_lo, node_tau) * source_weight(k * f_lo)
+               for k, power in harmonics(quarter).items())
+
+
+def steering_slope(quarter, lo_peak_v):
+    """Mean over the lo cycle of dp/dv, per volt, from the held phases."""
+    if not lo_peak_v > 0:
+        raise NoiseError(f"lo amplitude at the gates of {lo_peak_v} V")
+    theta = quarter_phases(len(quarter))
+    difference = lo_peak_v * np.sin(theta)
+    return float(np.mean(np.gradient(np.asarray(quarter, dtype=float), difference)))
+
+
 def switch_flicker_noise(load_drop_v, steering_slope, pair_flicker):
     """Output noise at the if of both pairs' flicker, which moves the lo's crossings.
 
@@ -96,82 +125,70 @@ def switch_flicker_noise(load_drop_v, steering_slope, pair_flicker):
     return 2 * (load_drop_v * steering_slope) ** 2 * pair_flicker
 
 
-def switching_noise(kt, pair_current, lo_peak_v, load_ohms):
-    """Output noise of both switching pairs, 16 kT gamma I / (pi A) each, into the load."""
-    return 2 * 16 * kt * GAMMA * pair_current / (math.pi * lo_peak_v) * load_ohms ** 2
+def dsb_noise(held, source_conversion, temp_c):
+    """DSB noise figure at the if, and each term's share, by the three rules of this module.
 
-
-def estimate(values, temp_c):
-    """DSB noise figure of the switching mixer from a held-quad .noise run."""
+    held holds, all referred to the if at the differential output:
+      p:            the commutation at the quarter_phases, held transfer over that at the peak
+      white:        the white output noise with the quad held at each of those phases, V^2/Hz
+      white_peak:   the same with the quad held at the lo's peak
+      source_held:  the source's share of white_peak
+      post_white:   white noise that enters after the quad: the loads and Rcm (4kT Re Zdd)
+                    and the dac's white part
+      f_lo, node_tau: the lo and the common-source nets' time constant, held
+      dac_flicker, switch_flicker: flicker that reaches the if without commutation
+    source_conversion is the output at the if per volt of source emf at either sideband.
+    """
     kt = BOLTZMANN * (temp_c + 273.15)
-    for name in ("gain_held", "gain_held_high", "k_gate_if", "k_gate_rf", "onoise_if",
-                 "onoise_high", "core_current_a", "load_drop_v", "k_gate_lo", "dac_noise_if",
-                 "dac_noise_high", "pair_noise_if", "pair_noise_high"):
-        if values[name] <= 0:
-            raise NoiseError(f"{name} must be positive, got {values[name]}")
+    p = np.asarray(held["p"], dtype=float)
+    white = np.asarray(held["white"], dtype=float)
+    if p.shape != white.shape or len(p) < 2:
+        raise NoiseError(f"{len(p)} commutation values against {len(white)} noise values")
+    if not np.all(np.isfinite(p)) or not np.all(np.isfinite(white)):
+        raise NoiseError("a held phase gave a value that is not finite")
+    if not source_conversion > 0:
+        raise NoiseError(f"source conversion {source_conversion} must be positive")
+    for name in ("white_peak", "source_held", "post_white", "dac_flicker", "switch_flicker"):
+        if not held[name] >= 0:
+            raise NoiseError(f"{name} must not be negative, got {held[name]}")
 
-    # held gain from the gm gates, and the source noise it carries
-    gain_gate = values["gain_held"] / values["k_gate_if"]
-    white, flicker = split_flicker(values["onoise_if"] ** 2, values["onoise_high"] ** 2,
-                                   values["gain_held"], values["gain_held_high"])
-    source_held = values["gain_held"] ** 2 * 4 * kt * SOURCE_OHMS
-    device = white - source_held
+    # rule 1: both sidebands of the source, as the transistors convert them
+    source = 2 * source_conversion ** 2 * 4 * kt * SOURCE_OHMS
+
+    # rule 2: before the quad, folded through the commutation and the common-source filter;
+    # the source's own noise at the lo's harmonics beyond the first is the mixer's too
+    device = held["white_peak"] - held["post_white"] - held["source_held"]
     if device < 0:
-        raise NoiseError("white output noise is below the source's share")
+        raise NoiseError("the held white noise is below its parts after the quad and the source")
+    fold = fold_factor(p, held["f_lo"], held["node_tau"])
+    first = harmonics(p)[1] * node_filter(held["f_lo"], held["node_tau"])
+    before = device * fold + held["source_held"] * (fold - first)
 
-    # both sidebands of the source reach the output through the commutation
-    source_mixed = 2 * (2 / math.pi) ** 2 * (gain_gate * values["k_gate_rf"]) ** 2 * 4 * kt * SOURCE_OHMS
+    # the switching pairs' own noise: what each held phase adds to the commutated rest
+    before_peak = held["white_peak"] - held["post_white"]
+    crossings = float(np.mean(white - held["post_white"] - p ** 2 * before_peak))
+    if crossings < 0:
+        raise NoiseError(f"the held phases give the switching pairs {crossings:.3g} V^2/Hz, "
+                         "less than nothing")
 
-    pair_current = values["core_current_a"] / 2
-    lo_gate_v = LO_PEAK_DIFFERENTIAL_V * values["k_gate_lo"]
-    switches = switching_noise(kt, pair_current, lo_gate_v, values["load_drop_v"] / pair_current)
-
-    # the dac's white noise is in the held run's white part already, its flicker is not
-    dac_total = values["dac_noise_if"] ** 2
-    dac_flicker = excess_flicker(dac_total, values["dac_noise_high"] ** 2)
-
-    # a sine lo of peak a at the gates steers with a mean slope of 2/(pi a)
-    _, pair_flicker = split_flicker(values["pair_noise_if"] ** 2,
-                                    values["pair_noise_high"] ** 2, 1.0, 1.0)
-    switch_flicker = switch_flicker_noise(values["load_drop_v"], 2 / (math.pi * lo_gate_v),
-                                          pair_flicker)
-
-    # the quad moves the transconductor's and the tails' flicker to the lo, so the held run's
-    # flicker is left out and only the held figure keeps it
-    total = source_mixed + device + switches + dac_flicker + switch_flicker
+    # rule 3: after the quad, as it is
+    after = held["post_white"]
+    flicker = held["dac_flicker"] + held["switch_flicker"]
+    total = source + before + crossings + after + flicker
+    # the same sum with no filter at the common-source nets, for comparison
+    power = float(np.mean(p ** 2))
+    unfiltered = device * power + held["source_held"] * (power - harmonics(p)[1])
+    quasi_static = total - before + unfiltered
     return {
-        "nf_dsb_db": 10 * math.log10(total / source_mixed),
-        "nf_dsb_held_db": 10 * math.log10((total - dac_flicker + flicker) / source_mixed),
-        "noise_device_share": device / total,
-        "noise_switch_share": switches / total,
-        "noise_switch_flicker_share": switch_flicker / total,
-        "noise_dac_share": dac_total / total,
-        "noise_dac_flicker_share": dac_flicker / total,
-        "noise_source_share": source_mixed / total,
-        "noise_flicker_held_share": flicker / (white + flicker),
-        "lo_gate_v": lo_gate_v,
+        "nf_dsb_db": 10 * math.log10(total / source),
+        "nf_quasi_static_db": 10 * math.log10(quasi_static / source),
+        "noise_source_share": source / total,
+        "noise_before_quad_share": before / total,
+        "noise_switch_share": crossings / total,
+        "noise_after_quad_share": after / total,
+        "noise_dac_flicker_share": held["dac_flicker"] / total,
+        "noise_switch_flicker_share": held["switch_flicker"] / total,
+        "fold_factor": fold,
+        "commutation_power": power,
+        "output_noise_nv": math.sqrt(total) * 1e9,
     }
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    temp = os.environ.get("SIGNOFF_TEMP", "27")
-    try:
-        if not folder:
-            raise NoiseError("no run folder: give one or set SIGNOFF_DIR")
-        values = {}
-        for name, wanted in FILES.items():
-            values.update(read_values(os.path.join(folder, name), wanted))
-        figures = estimate(values, float(temp))
-    except (NoiseError, ValueError) as error:
-        print(f"noise_post: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("nf_is_estimate = 1")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -92,8 +92,8 @@ def every(results):
 
     lines = [
         f"# written by python3 -m lemixtrim.trim_runs all, from: {command}",
-        "# tt, 27 C, 1.8 V, the cells of signoff/lemixtrim.toml (extracted core, schematic bias and",
-        "# DAC), kit mismatch with signoff's seeds 1 to 30",
+        "# tt, 27 C, 1.8 V, the cells of signoff/lemixtrim.toml (the core, the bias block and the",
+        "# DAC, each extracted from its layout), kit mismatch with signoff's seeds 1 to 30",
         "sample,code,offset_before_mv,offset_after_mv",
     ]
     for seed, values in samples.items():

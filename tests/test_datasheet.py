@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lemixtrim import datasheet
+from lemixtrim import datasheet, schematic_record
 from lemixtrim.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -410,8 +410,10 @@ def write_run(spec, run, config):
         op["op_outp_v"] = 1.3 + 0.2 * CORNER_SHIFT[corner]
         op["op_outn_v"] = 1.3 + 0.1 * CORNER_SHIFT[corner]
         write(spec / "op" / corner / "command.log", ["lowest tail margin: xdut_xcore_x3", *figures(op)])
-        write(spec / "noise" / corner / "post.log", figures({
-            "nf_dsb_db": shifted(12.0, run, corner), "nf_dsb_held_db": shifted(17.0, run, corner)}))
+        noise = {name: shifted(0.1, run, corner) for name, _ in datasheet.NOISE_FIGURES}
+        noise.update(nf_dsb_db=shifted(12.0, run, corner),
+                     nf_quasi_static_db=shifted(12.5, run, corner))
+        write(spec / "noise" / corner / "command.log", figures(noise))
         dac = {name: shifted(3.0, run, corner) for name, _ in datasheet.DAC_FIGURES}
         dac["dac_lsb_mv"] = 1.0 + 0.1 * CORNER_SHIFT[corner]
         write(spec / "dac" / corner / "run.log", ["Note: simulation", *figures(dac)])
@@ -462,6 +464,8 @@ def make_build(folder):
         "row,where,value,unit,netlist",
         *(f"core_conversion_gain,{corner},{shifted(7.0, 'extracted', corner):.6g},dB,layout"
           for corner in CORNERS)])
+    schematic_record.write(folder / "schematic", folder / "schematic.csv", root=ROOT,
+                           made="a made-up run")
     return folder
 
 
@@ -474,7 +478,7 @@ def cells(text, label):
 def generated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("datasheet")
     build = make_build(folder / "build")
-    text = datasheet.generate(ROOT, build, folder / "out")
+    text = datasheet.generate(ROOT, build, folder / "out", record=build / "schematic.csv")
     return folder, build, text
 
 
@@ -534,14 +538,14 @@ def test_plots_are_small(generated):
 
 def test_same_reports_give_the_same_files(generated, tmp_path):
     folder, build, _ = generated
-    datasheet.generate(ROOT, build, tmp_path)
+    datasheet.generate(ROOT, build, tmp_path, record=build / "schematic.csv")
     for name in ("datasheet.md", "gain.png", "offset.png", "drift.png"):
         assert (tmp_path / name).read_bytes() == (folder / "out" / name).read_bytes(), name
 
 
 def test_a_port_without_a_description_fails(generated):
     _, build, _ = generated
-    sheet = datasheet.Datasheet(ROOT, build)
+    sheet = datasheet.Datasheet(ROOT, build, build / "schematic.csv")
     sheet.read()
     sheet.ports = sheet.ports + ["VBIAS"]
     with pytest.raises(DatasheetError, match="port VBIAS has no description"):
@@ -560,33 +564,53 @@ def test_missing_project_files_stop_the_run(generated, monkeypatch, name, path):
     _, build, _ = generated
     monkeypatch.setattr(datasheet, name, path)
     with pytest.raises(DatasheetError, match=f"{path}: missing"):
-        datasheet.Datasheet(ROOT, build).read()
+        datasheet.Datasheet(ROOT, build, build / "schematic.csv").read()
 
 
 def test_missing_model_logs_stop_the_run(generated, tmp_path, capsys):
     _, build, _ = generated
     copy = tmp_path / "build"
     shutil.copytree(build, copy)
-    shutil.rmtree(copy / "schematic" / "spec" / "model" / "ss")
-    assert datasheet.main(["--build", str(copy), "--out", str(tmp_path / "out")]) == 1
+    shutil.rmtree(copy / "signoff" / "lemixtrim" / "spec" / "model" / "ss")
+    assert datasheet.main(["--build", str(copy), "--out", str(tmp_path / "out"),
+                           "--record", str(copy / "schematic.csv")]) == 1
     error = capsys.readouterr().err
     assert "model/ss/command.log: missing" in error
-    assert "model bench has not run in the schematic run" in error
+    assert "model bench has not run in the extracted run" in error
     assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_a_record_without_the_models_figures_stops_the_run(generated, tmp_path):
+    _, build, _ = generated
+    copy = tmp_path / "build"
+    shutil.copytree(build, copy)
+    shutil.rmtree(copy / "schematic" / "spec" / "model" / "ss")
+    schematic_record.write(copy / "schematic", copy / "schematic.csv", root=ROOT, made="a run")
+    with pytest.raises(DatasheetError, match="no figures of model at ss, so make schematic"):
+        datasheet.generate(ROOT, copy, tmp_path / "out", plots=False,
+                           record=copy / "schematic.csv")
+
+
+def drop_lines(start):
+    return lambda text: "\n".join(line for line in text.splitlines()
+                                   if not line.startswith(start)) + "\n"
 
 
 @pytest.mark.parametrize("path, edit, message", [
     ("signoff/lemixtrim/spec/trim/tt_sample_7/command.log",
      lambda text: text.replace("offset_after_mv", "offset_after"), "no offset_after_mv"),
-    ("schematic/spec/mixer/ff/post.log", lambda text: text.rsplit("=", 1)[0] + "=", "unparsed line"),
+    ("schematic.csv", lambda text: text.replace("figure,mixer,ff,cg_10mhz_db,",
+                                                "figure,mixer,ff,cg_10mhz_db,x"), "not a number"),
+    ("schematic.csv", lambda text: text.replace("figure,mixer,ff,cg_10mhz_db,",
+                                                "figure,mixer,ff,cg_10mhz_db"), "unparsed line"),
+    ("schematic.csv", drop_lines("# command"), "no command, made or source lines"),
+    ("schematic.csv", lambda text: text.replace("kind,bench", "kind,bank"), "the header"),
     ("signoff/lemixtrim/spec/drift/ss_sample_2/command.log",
      lambda text: text.replace("= 31", "= nan"), "not finite"),
     ("signoff/core/report.json", lambda text: text[:-3], "not JSON"),
     ("signoff/dac/report.json", lambda text: text.replace("lemixtrim_dac.wiring_fF", "wiring"),
      "lemixtrim_dac.wiring_fF"),
-    ("schematic/spec/values.csv",
-     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("bandwidth,ss")),
-     "no values of row bandwidth at ss"),
+    ("schematic.csv", drop_lines("row,,ss,bandwidth,"), "no values of row bandwidth at ss"),
 ])
 def test_broken_inputs_stop_the_run(generated, tmp_path, path, edit, message):
     _, build, _ = generated
@@ -595,7 +619,30 @@ def test_broken_inputs_stop_the_run(generated, tmp_path, path, edit, message):
     target = copy / path
     target.write_text(edit(target.read_text()))
     with pytest.raises(DatasheetError, match=message):
-        datasheet.generate(ROOT, copy, tmp_path / "out", plots=False)
+        datasheet.generate(ROOT, copy, tmp_path / "out", plots=False,
+                           record=copy / "schematic.csv")
+
+
+def test_the_record_says_which_sources_have_changed(generated, tmp_path):
+    _, build, text = generated
+    assert "with all" in text and "of its sources as they are checked out" in text
+    record = (build / "schematic.csv").read_text()
+    digest = next(line.split()[-1] for line in record.splitlines()
+                  if line.startswith("# source: netlist/lemixtrim_core.spice "))
+    changed = tmp_path / "schematic.csv"
+    changed.write_text(record.replace(digest, "0" * 64))
+    phrase = datasheet.RecordRun(changed, ROOT).phrase()
+    assert "1 of its" in phrase and "(netlist/lemixtrim_core.spice)" in phrase
+
+
+def test_the_record_holds_the_runs_figures(generated):
+    _, build, _ = generated
+    run = datasheet.RecordRun(build / "schematic.csv", ROOT)
+    folder = datasheet.Run("schematic", "", build / "schematic")
+    assert run.gains("ss") == folder.gains("ss")
+    assert run.printed("mixer", "ff", ("power_mw",)) == folder.printed("mixer", "ff", ("power_mw",))
+    assert run.values() == folder.values()
+    assert run.model(CORNERS) == folder.model(CORNERS)
 
 
 def test_every_drawn_block_is_shown_with_its_area(generated):

@@ -79,9 +79,24 @@ def test_check_compares_the_datasheet_after_the_runs():
     assert result.returncode == 0, result.stderr
     compared = result.stdout.index("diff -u doc/datasheet.md")
     for text in ("signoff run -v $config", "signoff run -v signoff/lemixtrim.toml",
-                 "--schematic --out build/schematic", "layout/dac.py build/lemixtrim_dac.gds"):
+                 "layout/dac.py build/lemixtrim_dac.gds"):
         assert result.stdout.index(text) < compared, text
     assert result.stdout.index("-m pytest") < result.stdout.index("signoff run -v")
+
+
+def test_check_leaves_the_schematic_column_to_its_record():
+    result = make("-n", "check")
+    assert result.returncode == 0, result.stderr
+    assert "--schematic" not in result.stdout
+
+
+def test_schematic_runs_the_command_that_its_record_names():
+    from lemixtrim.datasheet import SCHEMATIC_COMMAND, SCHEMATIC_RECORD
+    result = make("-n", "schematic")
+    assert result.returncode == 0, result.stderr
+    assert SCHEMATIC_COMMAND in result.stdout
+    assert result.stdout.index(SCHEMATIC_COMMAND) < result.stdout.index(
+        f"-m lemixtrim.schematic_record --run build/schematic --out {SCHEMATIC_RECORD}")
 
 
 @pytest.mark.parametrize("arguments", [

@@ -13,7 +13,6 @@ from lemixtrim.session import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-KT = model.BOLTZMANN * 300.15
 
 
 # output pole and held gains
@@ -133,54 +132,6 @@ def test_conversion_gain_equation():
         0.9 * 2 / math.pi * 0.95 * 4.6 * 0.9)
     with pytest.raises(ModelError):
         model.conversion_gain(0.9, 0.0, 4.6)
-
-
-# noise
-
-def test_white_and_flicker_split_of_a_known_spectrum():
-    # output noise at 10 MHz: white 4e-16 and flicker 6e-16 V^2/Hz, flicker falling as 1/f
-    white, flicker, gain_if, gain_high = 4e-16, 6e-16, 4.0, 3.0
-    values = {
-        "onoise_if": math.sqrt(white + flicker),
-        "onoise_high": math.sqrt((gain_high / gain_if) ** 2 * (white + flicker * 10e6 / 100e6)),
-        "gain_emf_if": gain_if,
-        "gain_emf_high": gain_high,
-        "conversion_from_emf": 2.0,
-        "load_drop_v": 0.44,
-        "load_ohms": 1100.0,
-        "lo_gate_v": 0.56,
-        "steering_slope": 1.1,
-        "dac_noise_if": math.sqrt(3e-17 + 2e-17),
-        "dac_noise_high": math.sqrt(3e-17 + 2e-18),
-        "pair_noise_if": math.sqrt(1e-17 + 9e-17),
-        "pair_noise_high": math.sqrt(1e-17 + 9e-18),
-    }
-    figures = model.noise_figure(values, 27.0)
-    assert figures["noise_white_v2_hz"] == pytest.approx(white, rel=1e-9)
-    assert figures["noise_flicker_v2_hz"] == pytest.approx(flicker, rel=1e-9)
-
-    # by hand: source, device, switches, the dac's flicker and the switches' flicker
-    source = 2 * 2.0 ** 2 * 4 * KT * 100
-    device = white - gain_if ** 2 * 4 * KT * 100
-    switches = 2 * 16 * KT * (0.44 / 1100) / (math.pi * 0.56) * 1100 ** 2
-    switch_flicker = 2 * (0.44 * 1.1) ** 2 * 9e-17
-    expected = 10 * math.log10((source + device + switches + 2e-17 + switch_flicker) / source)
-    assert figures["nf_dsb_db"] == pytest.approx(expected, abs=1e-9)
-    assert figures["noise_switch_flicker_v2_hz"] == pytest.approx(switch_flicker, rel=1e-9)
-    assert figures["noise_dac_v2_hz"] == pytest.approx(5e-17, rel=1e-9)
-
-
-def test_steeper_steering_raises_the_switch_flicker_fourfold():
-    values = {
-        "onoise_if": 3e-8, "onoise_high": 2e-8, "gain_emf_if": 4.0, "gain_emf_high": 3.0,
-        "conversion_from_emf": 2.0, "load_drop_v": 0.44, "load_ohms": 1100.0,
-        "lo_gate_v": 0.56, "steering_slope": 1.0, "dac_noise_if": 5e-9, "dac_noise_high": 5e-9,
-        "pair_noise_if": 1e-8, "pair_noise_high": 5e-9,
-    }
-    once = model.noise_figure(values, 27.0)["noise_switch_flicker_v2_hz"]
-    values["steering_slope"] = 2.0
-    assert model.noise_figure(values, 27.0)["noise_switch_flicker_v2_hz"] == \
-        pytest.approx(4 * once, rel=1e-9)
 
 
 # mismatch, offset and iip2
@@ -375,7 +326,7 @@ def test_block_runs_fail_on_bad_ngspice_output(tmp_path, mode, message):
     with pytest.raises(SimulationError, match=message):
         with Session(deck, fake, timeout=20) as session, \
                 Session(deck, fake, timeout=20) as pins:
-            model_bench.block_runs(session, pins, tmp_path, 0.3, 2.4e9, 10e6)
+            model_bench.block_runs(session, pins, tmp_path, 0.3, 2.4e9, 10e6, 27.0)
 
 
 def test_pin_driven_macro_and_noise_parts_stay_out_of_the_sweep_deck(tmp_path):

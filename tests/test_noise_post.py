@@ -1,54 +1,39 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lemixtrim import noise_post
+from lemixtrim import mixer_post, noise_post
 from lemixtrim.devices import logical_lines
+from lemixtrim.tones import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 
 KT_300 = noise_post.BOLTZMANN * 300.0
+T_300 = 300.0 - 273.15
 F_IF, F_HIGH = noise_post.IF_HZ, noise_post.HIGH_HZ
+F_LO = 2.4e9
+SQUARE = np.ones(noise_post.PHASES)
 
 
-def held_run(white_v2hz, flicker_v2hz=0.0, gain_high=3.0, **changes):
-    """A held run whose output noise at 10 MHz is white plus flicker, both in V^2/Hz there."""
-    gain = changes.get("gain_held", 4.0)
-    high = (gain_high / gain) ** 2 * (white_v2hz + flicker_v2hz * F_IF / F_HIGH)
-    values = {
-        "vcmrf": 0.97,
-        "vcmlo": 1.30,
-        "load_drop_v": 0.44,
-        "core_current_a": 8.0e-4,
-        "k_gate_rf": 1.0,
-        "gain_held": gain,
-        "gain_held_high": gain_high,
-        "k_gate_if": 1.0,
-        "onoise_if": math.sqrt(white_v2hz + flicker_v2hz),
-        "onoise_high": math.sqrt(high),
-        "k_gate_lo": 1.0,
-        "dac_noise_if": 1.0e-9,
-        "dac_noise_high": 1.0e-9,
-        "pair_noise_if": 4.0e-9,
-        "pair_noise_high": 4.0e-9,
-    }
-    values.update(changes)
-    return values
+def source_noise(conversion):
+    return 2 * conversion ** 2 * 4 * KT_300 * 100
 
 
-def write_run(folder, values):
-    for name, wanted in noise_post.FILES.items():
-        (folder / name).write_text("".join(f"{key} = {values[key]:.10e}\n" for key in wanted))
+def held(p=SQUARE, device=1.0e-16, post=2.0e-17, source_held=0.0, tau=0.0, extra=None,
+         dac_flicker=0.0, switch_flicker=0.0):
+    """Held runs whose white noise is exactly the commutated rest, plus extra at each phase."""
+    p = np.asarray(p, dtype=float)
+    before = device + source_held
+    white = post + p ** 2 * before + (0 if extra is None else np.asarray(extra))
+    return {"p": p, "white": white, "white_peak": post + before, "source_held": source_held,
+            "post_white": post, "f_lo": F_LO, "node_tau": tau, "dac_flicker": dac_flicker,
+            "switch_flicker": switch_flicker}
 
 
-def closed_form(device, gain=4.0, current=8.0e-4, drop=0.44, k_rf=1.0):
-    kt = KT_300
-    source_held = gain ** 2 * 4 * kt * 100
-    source_mixed = 2 * (2 / math.pi) ** 2 * (gain * k_rf) ** 2 * 4 * kt * 100
-    pair = current / 2
-    switches = 2 * 16 * kt * pair / (math.pi * 0.6) * (drop / pair) ** 2
-    return source_held, 10 * math.log10((source_mixed + device + switches) / source_mixed)
+def total(figures, conversion):
+    return source_noise(conversion) / figures["noise_source_share"]
 
 
 # white and flicker split
@@ -78,148 +63,157 @@ def test_all_flicker_fails():
         noise_post.split_flicker(1e-15, 1e-17, 1.0, 1.0)
 
 
-# estimate
+# the commutation's harmonics
 
-def test_known_answer():
-    source_held, nf = closed_form(1.0e-16)
-    figures = noise_post.estimate(held_run(source_held + 1.0e-16), 300.0 - 273.15)
-
-    assert figures["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
-    assert figures["noise_flicker_held_share"] == pytest.approx(0.0, abs=1e-9)
+def test_square_commutation_keeps_all_its_power_without_a_filter():
+    assert noise_post.fold_factor(SQUARE, F_LO, 0.0) == pytest.approx(1.0, abs=1e-12)
+    assert noise_post.harmonics(SQUARE)[1] == pytest.approx(8 / math.pi ** 2, rel=1e-3)
+    assert noise_post.harmonics(SQUARE)[3] == pytest.approx(8 / (9 * math.pi ** 2), rel=1e-2)
 
 
-def test_flicker_is_left_out_of_the_estimate_only():
-    source_held, nf = closed_form(2.0e-16)
-    values = held_run(source_held + 2.0e-16, flicker_v2hz=4.0e-15)
-    figures = noise_post.estimate(values, 300.0 - 273.15)
-
-    assert figures["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
-    assert figures["nf_dsb_held_db"] > nf + 5
-    assert figures["noise_flicker_held_share"] == pytest.approx(
-        4.0e-15 / (source_held + 2.0e-16 + 4.0e-15), rel=1e-9)
+def test_sine_commutation_has_only_its_first_harmonic():
+    sine = np.sin(noise_post.quarter_phases())
+    found = noise_post.harmonics(sine)
+    assert found[1] == pytest.approx(0.5, rel=1e-12)
+    assert sum(found.values()) - found[1] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_doubled_device_noise_moves_the_figure():
-    source_held, _ = closed_form(0.0)
-    once = noise_post.estimate(held_run(source_held + 1.0e-15), 26.85)["nf_dsb_db"]
-    twice = noise_post.estimate(held_run(source_held + 2.0e-15), 26.85)["nf_dsb_db"]
-    assert twice - once == pytest.approx(2.9, abs=0.2)
+def test_the_filter_weighs_each_harmonic_at_its_own_frequency():
+    tau = 28e-12
+    sine = np.sin(noise_post.quarter_phases())
+    h1 = 1 / (1 + (2 * math.pi * F_LO * tau) ** 2)
+    assert noise_post.fold_factor(sine, F_LO, tau) == pytest.approx(0.5 * h1, rel=1e-12)
+
+    # a square wave loses more, since its third and fifth harmonics sit higher on the filter
+    expected = sum(8 / (math.pi * k) ** 2 / (1 + (2 * math.pi * k * F_LO * tau) ** 2)
+                   for k in range(1, 400, 2))
+    assert noise_post.fold_factor(SQUARE, F_LO, tau) == pytest.approx(expected, rel=0.02)
+    assert noise_post.fold_factor(SQUARE, F_LO, tau) < 0.8
+    assert noise_post.fold_factor(SQUARE, F_LO, 2 * tau) < noise_post.fold_factor(SQUARE, F_LO, tau)
 
 
-def test_input_loss_raises_the_figure():
-    source_held, _ = closed_form(0.0)
-    lossless = noise_post.estimate(held_run(source_held + 1.0e-15), 26.85)["nf_dsb_db"]
-    lossy = noise_post.estimate(held_run(source_held + 1.0e-15, k_gate_rf=0.5), 26.85)["nf_dsb_db"]
-    assert lossy - lossless == pytest.approx(6.0, abs=0.7)
+def test_negative_time_constant_fails():
+    with pytest.raises(noise_post.NoiseError, match="negative"):
+        noise_post.fold_factor(SQUARE, F_LO, -1e-12)
 
 
-def test_noise_below_the_source_share_fails():
-    with pytest.raises(noise_post.NoiseError, match="below the source"):
-        noise_post.estimate(held_run(1e-20), 27)
+def test_steering_slope_of_a_linear_commutation():
+    p = np.sin(noise_post.quarter_phases())
+    assert noise_post.steering_slope(p, 0.5) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.steering_slope(p, 0.0)
 
 
-def test_run_folder_end_to_end(tmp_path, capsys):
-    source_held, _ = closed_form(0.0)
-    write_run(tmp_path, held_run(source_held + 1.0e-15, flicker_v2hz=1e-15))
-    assert noise_post.main([str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "nf_dsb_db = " in out
-    assert "nf_is_estimate = 1" in out
+# the three rules
+
+def test_rule_one_the_source_converts_as_given():
+    figures = noise_post.dsb_noise(held(device=1.0e-16, post=2.0e-17), 2.0, T_300)
+    expected = 10 * math.log10((source_noise(2.0) + 1.0e-16 + 2.0e-17) / source_noise(2.0))
+    assert figures["nf_dsb_db"] == pytest.approx(expected, abs=1e-9)
+
+    # half the conversion is a quarter of the source's noise, against the same added noise
+    halved = noise_post.dsb_noise(held(device=1.0e-16, post=2.0e-17), 1.0, T_300)
+    added = 1.0e-16 + 2.0e-17
+    assert 10 ** (halved["nf_dsb_db"] / 10) - 1 == pytest.approx(
+        4 * (10 ** (figures["nf_dsb_db"] / 10) - 1), rel=1e-9)
+    assert halved["noise_source_share"] * total(halved, 1.0) == pytest.approx(source_noise(1.0))
+    assert total(halved, 1.0) == pytest.approx(source_noise(1.0) + added, rel=1e-9)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "absent"])
-def test_bad_records_fail(tmp_path, capsys, damage):
-    write_run(tmp_path, held_run(1e-15, flicker_v2hz=1e-15))
-    target = tmp_path / "noise_out.txt"
-    if damage == "missing":
-        target.unlink()
-    elif damage == "garbled":
-        target.write_text("onoise_if = 1.0e-8 V/sqrt(Hz) extra\n")
+def test_rule_two_noise_before_the_quad_folds_through_the_harmonics():
+    tau = 28e-12
+    sine = np.sin(noise_post.quarter_phases())
+    figures = noise_post.dsb_noise(held(p=sine, device=4.0e-16, post=0.0, tau=tau), 2.0, T_300)
+    h1 = 1 / (1 + (2 * math.pi * F_LO * tau) ** 2)
+    assert figures["noise_before_quad_share"] * total(figures, 2.0) == \
+        pytest.approx(0.5 * h1 * 4.0e-16, rel=1e-9)
+    assert figures["fold_factor"] == pytest.approx(0.5 * h1, rel=1e-9)
+    assert figures["commutation_power"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["nf_quasi_static_db"] > figures["nf_dsb_db"]
+
+
+def test_rule_two_counts_the_source_at_the_higher_harmonics_only():
+    figures = noise_post.dsb_noise(held(device=0.0, post=0.0, source_held=1.0e-16), 2.0, T_300)
+    third_and_up = 1 - noise_post.harmonics(SQUARE)[1]
+    assert figures["noise_before_quad_share"] * total(figures, 2.0) == \
+        pytest.approx(1.0e-16 * third_and_up, rel=1e-9)
+
+
+def test_rule_three_noise_after_the_quad_adds_as_it_is():
+    low = noise_post.dsb_noise(held(post=1.0e-17, tau=20e-12), 2.0, T_300)
+    high = noise_post.dsb_noise(held(post=5.0e-17, tau=20e-12), 2.0, T_300)
+    assert total(high, 2.0) - total(low, 2.0) == pytest.approx(4.0e-17, rel=1e-9)
+    assert high["noise_after_quad_share"] * total(high, 2.0) == pytest.approx(5.0e-17, rel=1e-9)
+
+
+def test_the_switching_pairs_are_what_a_phase_adds_to_the_commutated_rest():
+    sine = np.sin(noise_post.quarter_phases())
+    extra = np.zeros(noise_post.PHASES)
+    extra[0] = 2.4e-15
+    figures = noise_post.dsb_noise(held(p=sine, extra=extra), 2.0, T_300)
+    assert figures["noise_switch_share"] * total(figures, 2.0) == \
+        pytest.approx(1.0e-16, rel=1e-9)
+
+
+def test_flicker_terms_add_as_given():
+    plain = noise_post.dsb_noise(held(), 2.0, T_300)
+    flicker = noise_post.dsb_noise(held(dac_flicker=3e-17, switch_flicker=5e-17), 2.0, T_300)
+    assert total(flicker, 2.0) - total(plain, 2.0) == pytest.approx(8e-17, rel=1e-9)
+    assert flicker["noise_dac_flicker_share"] * total(flicker, 2.0) == pytest.approx(3e-17)
+
+
+def test_switch_flicker_by_hand():
+    assert noise_post.switch_flicker_noise(0.44, 1.2, 5e-17) == \
+        pytest.approx(2 * (0.44 * 1.2) ** 2 * 5e-17, rel=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "below", "negative_phase", "conversion"])
+def test_bad_held_runs_fail(damage):
+    runs = held()
+    conversion = 2.0
+    if damage == "short":
+        runs["white"] = runs["white"][:-1]
     elif damage == "nan":
-        target.write_text("onoise_if = nan\n")
+        runs["white"] = runs["white"].copy()
+        runs["white"][3] = math.nan
+    elif damage == "below":
+        runs["white_peak"] = runs["post_white"] / 2
+    elif damage == "negative_phase":
+        runs["white"] = runs["white"] - 1e-15
     else:
-        target.write_text("onoise_high = 1e-9\n")
-    assert noise_post.main([str(tmp_path)]) == 1
-    assert "noise_post: error" in capsys.readouterr().err
+        conversion = 0.0
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.dsb_noise(runs, conversion, T_300)
+
+
+# the source's conversion from the mixer deck's record
+
+def test_emf_conversion_of_a_known_tone(tmp_path):
+    time = np.linspace(0, 150e-9, 150001)
+    out = 0.02 * np.cos(2 * math.pi * 10e6 * time + 0.4)
+    names = ["time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)"]
+    columns = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2,
+               "v(rfp)": 0.9 + 1e-3 * np.sin(2 * math.pi * 2.41e9 * time),
+               "v(rfn)": 0.9 - 1e-3 * np.sin(2 * math.pi * 2.41e9 * time)}
+    path = tmp_path / "mixer.txt"
+    with path.open("w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[n] for n in names]), fmt="% .10e")
+    assert mixer_post.emf_conversion(path, 5e-3) == pytest.approx(4.0, rel=1e-3)
+    assert mixer_post.emf_conversion(path, 1e-2) == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(MeasurementError, match="emf amplitude"):
+        mixer_post.emf_conversion(path, 0.0)
+    with pytest.raises(MeasurementError, match="no such file"):
+        mixer_post.emf_conversion(tmp_path / "missing.txt", 5e-3)
 
 
 # terms that reach the if without commutation
-
-def two_point(white, flicker_at_if):
-    """A spectrum's values at the if and at 100 MHz, in V/sqrt(Hz)."""
-    return math.sqrt(white + flicker_at_if), math.sqrt(white + flicker_at_if * F_IF / F_HIGH)
-
-
-def total_noise(figures, values):
-    source_mixed = 2 * (2 / math.pi) ** 2 * (values["gain_held"] / values["k_gate_if"]
-                                             * values["k_gate_rf"]) ** 2 * 4 * KT_300 * 100
-    return source_mixed / figures["noise_source_share"]
-
-
-def test_switch_flicker_known_answer():
-    source_held, _ = closed_form(1.0e-16)
-    values = held_run(source_held + 1.0e-16)
-    values["pair_noise_if"], values["pair_noise_high"] = two_point(2.0e-17, 5.0e-17)
-    figures = noise_post.estimate(values, 300.0 - 273.15)
-
-    slope = 2 / (math.pi * 0.6)
-    expected = 2 * (0.44 * slope) ** 2 * 5.0e-17
-    assert figures["noise_switch_flicker_share"] * total_noise(figures, values) == \
-        pytest.approx(expected, rel=1e-6)
-
-
-def test_switch_flicker_grows_as_the_lo_at_the_gates_falls():
-    source_held, _ = closed_form(1.0e-16)
-    values = held_run(source_held + 1.0e-16)
-    values["pair_noise_if"], values["pair_noise_high"] = two_point(2.0e-17, 5.0e-17)
-    full = noise_post.estimate(values, 26.85)
-    values["k_gate_lo"] = 0.5
-    half = noise_post.estimate(values, 26.85)
-
-    full_flicker = full["noise_switch_flicker_share"] * total_noise(full, values)
-    half_flicker = half["noise_switch_flicker_share"] * total_noise(half, values)
-    assert half_flicker == pytest.approx(4 * full_flicker, rel=1e-6)
-    full_white = full["noise_switch_share"] * total_noise(full, values)
-    half_white = half["noise_switch_share"] * total_noise(half, values)
-    assert half_white == pytest.approx(2 * full_white, rel=1e-6)
-
-
-def test_dac_flicker_is_added_and_its_white_part_is_not():
-    source_held, nf = closed_form(1.0e-16)
-    values = held_run(source_held + 1.0e-16)
-    values["dac_noise_if"], values["dac_noise_high"] = two_point(3.0e-17, 0.0)
-    flat = noise_post.estimate(values, 300.0 - 273.15)
-    assert flat["nf_dsb_db"] == pytest.approx(nf, abs=1e-6)
-    assert flat["noise_dac_flicker_share"] == 0
-
-    values["dac_noise_if"], values["dac_noise_high"] = two_point(3.0e-17, 2.0e-16)
-    figures = noise_post.estimate(values, 300.0 - 273.15)
-    total = total_noise(figures, values)
-    assert figures["noise_dac_flicker_share"] * total == pytest.approx(2.0e-16, rel=1e-6)
-    assert figures["noise_dac_share"] * total == pytest.approx(2.3e-16, rel=1e-6)
-    assert figures["nf_dsb_db"] > nf
-
 
 def test_dac_spectrum_that_rises_has_no_flicker_and_a_falling_one_is_split():
     assert noise_post.excess_flicker(1.0e-16, 1.05e-16) == 0.0
     assert noise_post.excess_flicker(1.0e-16 + 9e-17, 1.0e-16 + 9e-18) == \
         pytest.approx(9e-17, rel=1e-9)
 
-
-def test_pair_noise_that_rises_fails():
-    source_held, _ = closed_form(1.0e-16)
-    values = held_run(source_held + 1.0e-16, pair_noise_if=4.0e-9, pair_noise_high=4.2e-9)
-    with pytest.raises(noise_post.NoiseError, match="rises with frequency"):
-        noise_post.estimate(values, 27)
-
-
-@pytest.mark.parametrize("record", ["noise_dac.txt", "noise_pair_high.txt", "noise_lo.txt"])
-def test_missing_new_records_fail(tmp_path, capsys, record):
-    source_held, _ = closed_form(0.0)
-    write_run(tmp_path, held_run(source_held + 1.0e-15))
-    (tmp_path / record).unlink()
-    assert noise_post.main([str(tmp_path)]) == 1
-    assert record in capsys.readouterr().err
 
 
 def test_noise_parts_switches_are_sized_as_the_quads():
@@ -238,3 +232,15 @@ def test_noise_parts_switches_are_sized_as_the_quads():
     assert len({tuple(words) for words in quad.values()}) == 1
     for words in parts.values():
         assert words == quad["xm5"]
+
+
+def test_the_noise_bench_reads_the_rf_emf_of_the_mixer_deck(tmp_path):
+    from lemixtrim import noise_bench
+    from lemixtrim.model_bench import BenchError
+    assert noise_bench.rf_emf_amplitude() == pytest.approx(5e-3)
+    deck = tmp_path / "mixer.sp"
+    deck.write_text("title\n.param rf_amp=20m lo_amp=0.3\n.end\n")
+    assert noise_bench.rf_emf_amplitude(deck) == pytest.approx(0.02)
+    deck.write_text("title\n.param lo_amp=0.3\n.end\n")
+    with pytest.raises(BenchError, match="no .param rf_amp"):
+        noise_bench.rf_emf_amplitude(deck)

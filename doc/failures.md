@@ -211,3 +211,32 @@ parts, so each point of every sweep solved about 1000 devices, of which the swee
 than half. The pin-driven macro and the noise parts now run in a second ngspice session
 (lemixtrim/model_bench.py, `pins_deck`). The model bench at tt went from 365 s to 162 s with the
 same figures to five digits, and the clean-clone CI run of commit 0a72da3 took 22 min 33 s.
+
+## Noise estimate that credited the source with an ideal commutation
+
+The noise bench and the model gave the DSB noise figure by two routes that disagreed by 0.8 to
+1.1 dB on the three extractions (12.4 to 12.7 dB from the bench, 13.2 to 13.8 dB from the model),
+and the signed-off figure was the optimistic one. The bench converted the source with 2/pi times
+the held gain, the conversion of an ideal square-wave LO with no loss at IOP and ION, 1.6 dB more
+than the transistors convert at tt; with the source at about 6 % of the output noise, the figure
+followed that credit almost one for one. The model converted the source as the transistors do
+but passed the noise before the quad at full held gain, which ignores the crossings and the
+common-source nets' filter. Both now call one function, noise_post.dsb_noise, with the source
+converted as the transistors convert it (the bench from a transient of its own), the noise before
+the quad folded through the commutation's harmonics with the filter at each, and the noise after
+the quad added as it is. In `signoff run signoff/lemixtrim.toml` of this step the bench reads
+13.13, 12.98 and 13.23 dB at tt, ss and ff and the model 12.45, 12.22 and 12.71 dB, apart by the
+model's gain error to within 0.004 dB.
+
+## Injected-noise check read against the nominal source
+
+The first `make noise-check` run compared each output density from 5 to 100 MHz with the
+nominal density of the injected trrandom current, 2 sigma^2 ts, and read -1.71 dB at IOP and ION
+and -1.19 dB at the outputs, both past the check's 1 dB. The same trrandom current into a bare
+1 kohm resistor, with the same seeds, read -0.80, -1.21 and +0.37 dB in that band: a 0.6 us
+record holds only 58 bins there, and one realization of the source scatters by that much. The
+bench now saves the injected current (@iinj[current]) and predicts each output bin from its own
+realization, at the outputs bin by bin and at IOP and ION from the bins at the LO's harmonics on
+both sides. The outputs then read -0.700, -0.692 and -0.693 dB for the three seeds, a real
+loading by the quad's crossings that the held impedance misses; IOP and ION read -1.76 dB with
+about 1 dB of scatter between seeds, which stays on signoff/pending.

@@ -1,0 +1,43 @@
+# CI time
+
+CI runs `make check` through `bash .ci/run` on a clean clone with an empty HOME, on the 8-core
+machine. This record holds the time of each step's clean-clone run and what each saving took
+off it.
+
+## Trim and drift transients at a 10 ps maximum step
+
+Every trim and drift measurement is a transient of 20 ns of the running macro, whose maximum
+step was 5 ps. The drift bench trims at 27 C and 1.8 V before it moves the supply and the
+temperature, so it exercises both. It was run at 5 ps and at 10 ps on the same three mismatch
+samples and the nominal devices at each corner:
+
+- 5 ps: `signoff sim signoff/lemixtrim.toml drift --corner tt,ss,ff --samples 3 -j 4 --out
+  build/step5` on commit 493d391, 25 min 23 s of CPU time for its 12 runs (6 min 52 s of wall
+  time);
+- 10 ps: the same command in a copy of that commit whose lemixtrim/trim.py had
+  `tran 2p 20n 0 10p`, side by side with the first, 13 min 45 s of CPU time (3 min 50 s of wall
+  time).
+
+Every run chose the same code at both steps (codes 28, 31, 32 and 35), and no offset of any run
+(before and after trim, and at each of the four drift points) moved by more than 1.39 uV
+(ss, sample 2, at 1.98 V and 85 C), against the 10 uV that the plan allows. The figures were
+compared by a script over each run's command.log. The 10 ps step is kept: it takes 46 % of the
+CPU time off every trim and drift run.
+
+| Corner | Codes, samples 1 to 3 and nominal | Largest offset change (uV) |
+|---|---|---|
+| tt | 32, 28, 35, 31 | 1.24 |
+| ss | 32, 28, 35, 31 | 1.39 |
+| ff | 32, 28, 35, 31 | 1.10 |
+
+## The schematic column out of CI
+
+`make check` ran `signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model
+--schematic --out build/schematic` beside the sign-off, every bench again on the blocks'
+schematics with the 30 trim samples and the 30 drift samples, although it judged no row. It now
+runs in `make schematic` alone, which writes the figures that the datasheet reads into the
+committed record results/schematic.csv with the command that made them, the time it was made
+and the digest of each source that the run read. The datasheet says whether those sources have
+changed since. `make schematic` on the sources of this step took 3 min 12 s of wall time and
+16 min 1 s of CPU time (2026-12-25 23:40 to 23:43 UTC, beside a run of `make noise-check` on
+four cores).
