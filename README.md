@@ -486,8 +486,17 @@ the 8-core machine: 1231 s for its rows and 290 s for its three fault reruns, wi
 CPU time. Its last long runs leave cores idle, so `make check` runs the blocks' configurations
 and the schematic column beside it. With the model split, `.ci/run` on a clean clone of commit
 0a72da3 with an empty HOME took 22 min 33 s on the 8-core machine (`make check` 1353 s), and
-all four configurations ended in SIGNOFF PASS. The last such run, of commit c1ba4ea, took
-21 min 16 s (`make check` 1276 s), with the same verdicts and an empty signoff/pending.
+all four configurations ended in SIGNOFF PASS. The run of commit c1ba4ea took 21 min 16 s
+(`make check` 1276 s), with the same verdicts and an empty signoff/pending.
+
+The schematic column then left `make check` for `make schematic` and its committed record, and
+the trim and drift transients went from a 5 ps to a 10 ps maximum step, which moved no offset by
+more than 1.4 uV and no code (doc/ci_time.md). The noise bench now runs a transient of the mixer
+deck and 24 held phases, about 110 s a run at tt, and the model bench about 185 s. `.ci/run` on a
+clean clone of commit 67fdb1a with an empty HOME took 14 min 27 s on the 8-core machine
+(`make check` 867 s; the rows of signoff/lemixtrim.toml 629 s and its faults 204 s), all four
+configurations ended in SIGNOFF PASS, every fault was caught, and signoff/pending printed its one
+row. doc/ci_time.md shares the 409 s out among the changes.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.

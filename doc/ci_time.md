@@ -41,3 +41,29 @@ and the digest of each source that the run read. The datasheet says whether thos
 changed since. `make schematic` on the sources of this step took 3 min 12 s of wall time and
 16 min 1 s of CPU time (2026-12-25 23:40 to 23:43 UTC, beside a run of `make noise-check` on
 four cores).
+
+## Before and after
+
+| Run | Commit | Wall time | `make check` | Rows of signoff/lemixtrim.toml | Its faults |
+|---|---|---|---|---|---|
+| before, clean clone, empty HOME, 8 cores | c1ba4ea | 21 min 16 s | 1276 s | 1080 s (run of d549d51) | 190 s (run of d549d51) |
+| after, clean clone, empty HOME, 8 cores | 67fdb1a | 14 min 27 s | 867 s | 629 s | 204 s |
+
+The issue that asked for these savings also reports 30 min 32 s for the clean-clone run before
+them on another machine; that run was not repeated here. Both runs in the table ended green with
+SIGNOFF PASS on core, bias, dac and lemixtrim and every fault caught. The run after them printed
+one row on signoff/pending, of the injected-noise check that runs outside CI.
+
+Each saving's share of the 409 s is an estimate: the wall time of parallel runs does not split
+by run, so the saving is shared out by the CPU time that each change took off or added, measured
+as follows on this machine.
+
+| Change | CPU time before | CPU time after | CPU saved | Share of the gross saving | Wall time, pro rata |
+|---|---|---|---|---|---|
+| schematic column out of CI | 24 min 17 s (the old command at 493d391, -j 4) | 0 | 24.3 min | 35 % | 2.7 min |
+| 30 trim samples at 10 ps | 33 min 54 s (`trim --samples 30 -j 4` at 493d391) | 19 min 53 s (`make trim-all`, JOBS=3) | 14.0 min | 20 % | 1.5 min |
+| 33 drift runs at 10 ps | 127 s a run (12 runs at 5 ps) | 69 s a run (12 runs at 10 ps) | 31.9 min | 45 % | 3.4 min |
+| the noise bench's transient and both benches' held phases | | about 90 s a noise run and 25 s a model run, with the fault's three model reruns | -7 min | -10 % | -0.8 min |
+
+The CI run of the rows fell from 1080 s to 629 s. The faults took 14 s more, because the
+tail-reference fault's model reruns now hold the 24 phases too.
