@@ -78,8 +78,9 @@ layout-png: gds
 # the schematic column of the datasheet, outside ci: every bench again on the blocks'
 # schematics, written into the committed record that the datasheet reads
 schematic: $(GDS)
+	$(PYTHON) -m lemixtrim.schematic_record --take --sources build/schematic-sources.txt
 	signoff sim $(CONFIG) mixer op trim drift noise dac model --schematic --out build/schematic
-	$(PYTHON) -m lemixtrim.schematic_record --run build/schematic --out results/schematic.csv
+	$(PYTHON) -m lemixtrim.schematic_record --sources build/schematic-sources.txt --run build/schematic --out results/schematic.csv
 
 # written from the reports of the last signoff runs, never from typed figures
 datasheet: $(DEPS)

@@ -328,7 +328,7 @@ def dc_runs(session):
 
 
 def held_gains(session, flo, f_if):
-    """The held core's gain from the gm gates at the if, the pole and the rf, and from the emf."""
+    """The held core's gain from the gm gates at the if, the pole and the rf."""
     values = {}
     held = "(v(outp)-v(outn))/(v(grfp)-v(grfn))"
     for label, frequency in (("if", f_if), ("pole", POLE_HZ), ("rf", flo + f_if)):
@@ -337,11 +337,21 @@ def held_gains(session, flo, f_if):
             f"held_{label}_im": f"imag({held})",
         })
         values.update(session.run(commands, names))
-    commands, names = ac_point(f_if, {"gain_emf_if": "abs(v(outp)-v(outn))"})
-    values.update(session.run(commands, names))
-    commands, names = ac_point(HIGH_HZ, {"gain_emf_high": "abs(v(outp)-v(outn))"})
-    values.update(session.run(commands, names))
     return values
+
+
+def held_pole(values, f_if):
+    """The output pole from the held gains at the if and at POLE_HZ."""
+    return model.output_pole_hz(math.hypot(values["held_if_re"], values["held_if_im"]),
+                                math.hypot(values["held_pole_re"], values["held_pole_im"]),
+                                f_if, POLE_HZ)
+
+
+def held_node_tau(values, flo, f_if, pole):
+    """The common-source nets' time constant, from the held gain's excess phase at the rf."""
+    return model.node_time_constant(complex(values["held_rf_re"], values["held_rf_im"]),
+                                    complex(values["held_if_re"], values["held_if_im"]),
+                                    flo + f_if, f_if, pole)
 
 
 def pin_networks(pins, flo, f_if, lo_amp):
@@ -425,7 +435,6 @@ def noise_runs(session, pins, values, common_modes, f_if, temp_c):
         "switch_flicker": noise_post.switch_flicker_noise(values["drop_v"], slope, pair_flicker),
         "steering_slope": slope,
         "zdd_ohm": zdd,
-        "dac_white": dac_white,
     }
 
 
@@ -475,11 +484,8 @@ def transient_gain(header, netlist, top, folder, ngspice="ngspice"):
 
 
 def gain_model(values, sweeps, lo_amp, flo, f_if):
-    pole = model.output_pole_hz(math.hypot(values["held_if_re"], values["held_if_im"]),
-                                math.hypot(values["held_pole_re"], values["held_pole_im"]),
-                                f_if, POLE_HZ)
+    pole = held_pole(values, f_if)
     held_if = complex(values["held_if_re"], values["held_if_im"])
-    held_rf = complex(values["held_rf_re"], values["held_rf_im"])
     difference, transfer, node = transfer_curves(sweeps["plus"], sweeps["minus"])
     commutation = model.Commutation(difference, transfer, node, HOLD_V)
     eta = commutation.eta(values["lo_gate_v"])
@@ -487,7 +493,7 @@ def gain_model(values, sweeps, lo_amp, flo, f_if):
     # a core whose held gain is lost in its own feedthrough, as under a dead tail, has no
     # readable node pole, so its gain goes on without that correction and says so
     try:
-        tau = model.node_time_constant(held_rf, held_if, flo + f_if, f_if, pole)
+        tau = held_node_tau(values, flo, f_if, pole)
         factor = commutation.node_factor(values["lo_gate_v"], tau, flo, flo + f_if)
         measured = 1
     except ModelError as error:

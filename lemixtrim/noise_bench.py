@@ -14,9 +14,10 @@ from lemixtrim import mixer_post, model, noise_post
 from lemixtrim.command import TOP, bench_main
 from lemixtrim.devices import spice_number
 from lemixtrim.model import ModelError
-from lemixtrim.model_bench import (MIXER_DECK, POLE_HZ, BenchError, block_deck, dc_runs,
-                                   held_gains, mixer_conditions, mixer_parameters, mixer_record,
-                                   noise_runs, pin_networks, pins_deck, settle_holds)
+from lemixtrim.model_bench import (MIXER_DECK, BenchError, block_deck, dc_runs, held_gains,
+                                   held_node_tau, held_pole, mixer_conditions, mixer_parameters,
+                                   mixer_record, noise_runs, pin_networks, pins_deck,
+                                   settle_holds)
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import Session
 from lemixtrim.tones import MeasurementError as ToneError
@@ -49,11 +50,7 @@ def run(header, netlist, folder, top=TOP, temp_c=27.0, ngspice="ngspice"):
         held = noise_runs(session, pins, values, common_modes, f_if, temp_c)
 
     # the common-source nets' time constant, from the held core's excess phase at the rf
-    held_if = complex(values["held_if_re"], values["held_if_im"])
-    held_rf = complex(values["held_rf_re"], values["held_rf_im"])
-    pole = model.output_pole_hz(abs(held_if), abs(complex(values["held_pole_re"],
-                                                          values["held_pole_im"])), f_if, POLE_HZ)
-    tau = model.node_time_constant(held_rf, held_if, flo + f_if, f_if, pole)
+    tau = held_node_tau(values, flo, f_if, held_pole(values, f_if))
 
     # the source converts as the transistors do, from a transient of this bench's own
     record = mixer_record(header, netlist, top, folder, ngspice)

@@ -18,15 +18,15 @@ from pathlib import Path
 
 import numpy as np
 
-from lemixtrim import mixer_post, model, noise_post
+from lemixtrim import mixer_post, noise_post
 from lemixtrim.command import TOP, bench_main
-from lemixtrim.devices import logical_lines
 from lemixtrim.model import ModelError
-from lemixtrim.model_bench import (HOLD_V, POLE_HZ, BenchError, ac_point, block_deck,
-                                   held_gains, held_phase, midscale_pins, mixer_conditions,
-                                   opened_macro, pin_networks, pins_deck, settle_holds)
+from lemixtrim.model_bench import (HOLD_V, BenchError, ac_point, block_deck, held_gains,
+                                   held_node_tau, held_phase, held_pole, midscale_pins,
+                                   mixer_conditions, opened_macro, pin_networks, pins_deck,
+                                   settle_holds)
 from lemixtrim.search import MeasurementError
-from lemixtrim.session import Session, SimulationError
+from lemixtrim.session import Session
 from lemixtrim.tones import MeasurementError as ToneError, read_wrdata
 
 CORE = "lemixtrim_core"
@@ -217,7 +217,7 @@ def held_runs(header, netlist, probed, top, folder, lo_amp, flo, f_if, ngspice):
         for index, theta in enumerate(noise_post.quarter_phases()):
             transfer, _, _ = held_phase(session, lo_peak * math.sin(theta), str(index), f_if)
             p.append((transfer / peak).real)
-        session.run(["alter vlodiff dc={:g}".format(lo_peak), "alter vin acmag=0",
+        session.run([f"alter vlodiff dc={lo_peak:.9g}", "alter vin acmag=0",
                      "alter iinj acmag=1"])
         commands, names = ac_point(f_if, {"zt": "abs(v(outp)-v(outn))"})
         zt = session.run(commands, names)["zt"]
@@ -225,11 +225,8 @@ def held_runs(header, netlist, probed, top, folder, lo_amp, flo, f_if, ngspice):
         commands, names = ac_point(f_if, {"zdd": "abs(v(outp)-v(outn))"})
         zdd = session.run(commands, names)["zdd"]
         session.run(["alter iout acmag=0", "alter vin acmag=1", f"alter vlodiff dc={HOLD_V:g}"])
-    held_if = complex(values["held_if_re"], values["held_if_im"])
-    pole = model.output_pole_hz(abs(held_if), abs(complex(values["held_pole_re"],
-                                                          values["held_pole_im"])), f_if, POLE_HZ)
-    tau = model.node_time_constant(complex(values["held_rf_re"], values["held_rf_im"]),
-                                   held_if, flo + f_if, f_if, pole)
+    pole = held_pole(values, f_if)
+    tau = held_node_tau(values, flo, f_if, pole)
     return {"p": p, "zt": zt, "zdd": zdd, "pole": pole, "node_tau": tau, "f_lo": flo,
             "f_if": f_if, "lo_gate_v": lo_peak}
 

@@ -464,8 +464,9 @@ def make_build(folder):
         "row,where,value,unit,netlist",
         *(f"core_conversion_gain,{corner},{shifted(7.0, 'extracted', corner):.6g},dB,layout"
           for corner in CORNERS)])
-    schematic_record.write(folder / "schematic", folder / "schematic.csv", root=ROOT,
-                           made="a made-up run")
+    schematic_record.write_sources(folder / "sources.txt", root=ROOT)
+    schematic_record.write(folder / "schematic", folder / "schematic.csv", folder / "sources.txt",
+                           root=ROOT, made="a made-up run")
     return folder
 
 
@@ -585,7 +586,8 @@ def test_a_record_without_the_models_figures_stops_the_run(generated, tmp_path):
     copy = tmp_path / "build"
     shutil.copytree(build, copy)
     shutil.rmtree(copy / "schematic" / "spec" / "model" / "ss")
-    schematic_record.write(copy / "schematic", copy / "schematic.csv", root=ROOT, made="a run")
+    schematic_record.write(copy / "schematic", copy / "schematic.csv", copy / "sources.txt",
+                           root=ROOT, made="a run")
     with pytest.raises(DatasheetError, match="no figures of model at ss, so make schematic"):
         datasheet.generate(ROOT, copy, tmp_path / "out", plots=False,
                            record=copy / "schematic.csv")
@@ -652,3 +654,18 @@ def test_every_drawn_block_is_shown_with_its_area(generated):
     assert "It covers 11636 um2" in text
     assert "546 fF of wiring capacitance" in text
     assert "as schematic" not in text
+
+
+def test_a_record_whose_sources_changed_during_the_run_is_not_written(generated, tmp_path):
+    _, build, _ = generated
+    taken = (build / "sources.txt").read_text()
+    name = "netlist/lemixtrim_core.spice"
+    digest = next(line.split()[1] for line in taken.splitlines() if line.startswith(name + " "))
+    (tmp_path / "sources.txt").write_text(taken.replace(digest, "0" * 64))
+    with pytest.raises(DatasheetError, match=f"sources changed during the run: {name}"):
+        schematic_record.write(build / "schematic", tmp_path / "record.csv",
+                               tmp_path / "sources.txt", root=ROOT, made="a run")
+    with pytest.raises(DatasheetError, match="missing"):
+        schematic_record.write(build / "schematic", tmp_path / "record.csv",
+                               tmp_path / "none.txt", root=ROOT, made="a run")
+    assert not (tmp_path / "record.csv").exists()

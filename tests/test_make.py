@@ -94,9 +94,9 @@ def test_schematic_runs_the_command_that_its_record_names():
     from lemixtrim.datasheet import SCHEMATIC_COMMAND, SCHEMATIC_RECORD
     result = make("-n", "schematic")
     assert result.returncode == 0, result.stderr
-    assert SCHEMATIC_COMMAND in result.stdout
-    assert result.stdout.index(SCHEMATIC_COMMAND) < result.stdout.index(
-        f"-m lemixtrim.schematic_record --run build/schematic --out {SCHEMATIC_RECORD}")
+    taken = result.stdout.index("-m lemixtrim.schematic_record --take")
+    assert taken < result.stdout.index(SCHEMATIC_COMMAND) < result.stdout.index(
+        f"--run build/schematic --out {SCHEMATIC_RECORD}")
 
 
 @pytest.mark.parametrize("arguments", [
