@@ -38,7 +38,7 @@ bias block and the DAC as Magic extracts them from their drawn layouts (capacita
 estimated wire loads between the blocks. Its notes name no block as simulated from its netlist.
 Schematic figures come from results/schematic.csv, the committed record that `make schematic`
 writes from its run of `signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model
---schematic --out build/schematic` (made on 2026-12-25 at 23:43 UTC, as the record says), which
+--schematic --out build/schematic` (made on 2026-12-26 at 01:22 UTC, as the record says), which
 simulates the blocks' schematics as LVS compares them, without their wiring. CI no longer runs
 the schematic column; the datasheet reads the record and says whether its sources have changed
 since. Both runs use the kit's models with
@@ -110,8 +110,8 @@ through the load drop and the mean steering slope, now taken from the held phase
 benches. The quad moves the transconductor's and the tails' flicker to the LO, so the held runs'
 flicker is left out.
 
-From `signoff run signoff/lemixtrim.toml` on the three extractions (the figures of the
-datasheet's Noise section):
+From `signoff run signoff/lemixtrim.toml` on the three extractions, in the clean-clone CI run of
+commit 67fdb1a (the figures of the datasheet's Noise section):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -150,7 +150,9 @@ The running mixer gives less output than the method predicts at both points, so 
 pessimistic, and its figure stands as the estimate. At the outputs the switching pairs at their
 crossings join OUTP and OUTN through their channels: held at the 24 phases, the outputs'
 differential impedance falls from 2108 ohm at the peak to 1521 ohm near a crossing, and the mean
-of its square is 0.38 dB below the peak's (a held run of this step), about half of the 0.70 dB.
+of its square is 0.38 dB below the peak's, about half of the 0.70 dB (a one-off run of the noise
+bench's held deck at tt on 2026-12-26, with an AC current between OUTN and OUTP at each phase;
+its script was not committed).
 At IOP and ION the same loading adds to what the held fold leaves out (the common-source nets'
 time constant changing over the cycle); the three seeds there scatter by about 1 dB, because
 each output bin sums the current at several LO sidebands with phases that do not cancel within
@@ -492,11 +494,16 @@ all four configurations ended in SIGNOFF PASS. The run of commit c1ba4ea took 21
 The schematic column then left `make check` for `make schematic` and its committed record, and
 the trim and drift transients went from a 5 ps to a 10 ps maximum step, which moved no offset by
 more than 1.4 uV and no code (doc/ci_time.md). The noise bench now runs a transient of the mixer
-deck and 24 held phases, about 110 s a run at tt, and the model bench about 185 s. `.ci/run` on a
+deck and 24 held phases, 112 s a run at tt, and the model bench 186 s (`signoff sim
+signoff/lemixtrim.toml noise --corner tt` and `model --corner tt` on the working tree of this
+step on 2026-12-25, each beside other runs). `.ci/run` on a
 clean clone of commit 67fdb1a with an empty HOME took 14 min 27 s on the 8-core machine
 (`make check` 867 s; the rows of signoff/lemixtrim.toml 629 s and its faults 204 s), all four
 configurations ended in SIGNOFF PASS, every fault was caught, and signoff/pending printed its one
-row. doc/ci_time.md shares the 409 s out among the changes.
+row. doc/ci_time.md shares the 409 s out among the changes. After the review's mends, which
+changed no figure, `.ci/run` on a clean clone of commit 7f23597 with an empty HOME took
+13 min 8 s (`make check` 788 s), with the same verdicts, every fault caught and the datasheet's
+text unchanged against its regenerated copy.
 
 Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.

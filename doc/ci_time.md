@@ -40,7 +40,8 @@ committed record results/schematic.csv with the command that made them, the time
 and the digest of each source that the run read. The datasheet says whether those sources have
 changed since. `make schematic` on the sources of this step took 3 min 12 s of wall time and
 16 min 1 s of CPU time (2026-12-25 23:40 to 23:43 UTC, beside a run of `make noise-check` on
-four cores).
+four cores). The committed record is from a later run of the same target (2026-12-26 01:22 UTC),
+after the review's mends had changed two of its sources without changing a figure.
 
 ## Before and after
 
@@ -48,6 +49,7 @@ four cores).
 |---|---|---|---|---|---|
 | before, clean clone, empty HOME, 8 cores | c1ba4ea | 21 min 16 s | 1276 s | 1080 s (run of d549d51) | 190 s (run of d549d51) |
 | after, clean clone, empty HOME, 8 cores | 67fdb1a | 14 min 27 s | 867 s | 629 s | 204 s |
+| after the review's mends, the same | 7f23597 | 13 min 8 s | 788 s | 560 s | 194 s |
 
 The issue that asked for these savings also reports 30 min 32 s for the clean-clone run before
 them on another machine; that run was not repeated here. Both runs in the table ended green with

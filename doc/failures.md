@@ -224,7 +224,7 @@ but passed the noise before the quad at full held gain, which ignores the crossi
 common-source nets' filter. Both now call one function, noise_post.dsb_noise, with the source
 converted as the transistors convert it (the bench from a transient of its own), the noise before
 the quad folded through the commutation's harmonics with the filter at each, and the noise after
-the quad added as it is. In `signoff run signoff/lemixtrim.toml` of this step the bench reads
+the quad added as it is. In the clean-clone CI run of commit 67fdb1a (`signoff run signoff/lemixtrim.toml`) the bench reads
 13.13, 12.98 and 13.23 dB at tt, ss and ff and the model 12.45, 12.22 and 12.71 dB, apart by the
 model's gain error to within 0.004 dB.
 
