@@ -1,4 +1,5 @@
 CONFIG := signoff/lemixtrim.toml
+AUTOTRIM := signoff/autotrim.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/lemixtrim.limits.toml | head -3)
 CORNER ?= tt
 TEMP ?=
@@ -8,8 +9,9 @@ DEPS := build/deps.stamp
 BLOCKS := core bias dac
 GDS := $(BLOCKS:%=build/lemixtrim_%.gds)
 
-.PHONY: deps arguments signoff-blocks signoff-macro sim op trim trim-all drift noise noise-check model crossings dac gds layout layout-png test signoff \
-	schematic datasheet datasheet-check im2 check pending
+.PHONY: deps arguments signoff-blocks signoff-macro signoff-autotrim sim op trim trim-all drift noise noise-check model \
+	crossings dac gds layout layout-png test signoff schematic datasheet datasheet-check im2 check pending \
+	autotrim autotrim-all sar sar-flow
 
 # pinned python packages, installed once for every target that runs python
 deps: $(DEPS)
@@ -34,6 +36,22 @@ trim: arguments $(GDS)
 
 trim-all: $(GDS)
 	$(PYTHON) -m lemixtrim.trim_runs all
+
+# one on-chip trim, the controller's rtl in d_cosim, at the corner's own supply and temperature
+autotrim: arguments $(GDS)
+	signoff sim $(AUTOTRIM) autotrim --corner $(CORNER) --out build/autotrim-$(CORNER)
+
+# 30 on-chip trims at tt outside ci, every result recorded with its failures
+autotrim-all: $(GDS)
+	$(PYTHON) -m lemixtrim.autotrim_runs --results results/autotrim_all.csv
+
+# the trim controller: its self-checking bench and reset test in icarus, and the stock flow
+sar: $(DEPS)
+	$(PYTHON) -m lemixtrim.sar_bench --out build/sar
+	$(PYTHON) -m lemixtrim.sar_reset --out build/sar-reset
+
+sar-flow: $(DEPS)
+	$(PYTHON) -m lemixtrim.sar_flow --out build/sar-flow
 
 drift noise op model: arguments $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
@@ -97,10 +115,13 @@ signoff: gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run -v $$config"; signoff run -v $$config; done
 
-# the drawn blocks' own configurations, apart from the whole macro's
+# the drawn blocks' own configurations, apart from the whole macro's and the on-chip trim's
 signoff-blocks:
-	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
+	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$' -e '^$(AUTOTRIM)$$'); do \
 		echo "== signoff run -v $$config"; signoff run -v $$config; done
+
+signoff-autotrim:
+	@echo "== signoff run -v $(AUTOTRIM)"; signoff run -v $(AUTOTRIM)
 
 signoff-macro:
 	@echo "== signoff run -v $(CONFIG)"; signoff run -v $(CONFIG)
@@ -108,8 +129,8 @@ signoff-macro:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# the macro's run leaves cores idle while its last long runs finish, so the blocks' runs share
-# the machine with it; each keeps its output together
+# the on-chip trim's long runs start first; the macro's run leaves cores idle while its last long
+# runs finish, so the blocks' runs share the machine with it; each keeps its output together
 check: test gds
-	$(MAKE) --no-print-directory -j2 -O signoff-macro signoff-blocks
+	$(MAKE) --no-print-directory -j3 -O signoff-autotrim signoff-macro signoff-blocks
 	$(MAKE) --no-print-directory datasheet-check pending

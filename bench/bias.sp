@@ -1,7 +1,7 @@
 lemixtrim bias block alone
 .include ../netlist/lemixtrim_bias.spice
 
-xdut vdd 0 iref rfp rfn lop lon grfp grfn glop glon nbias ndac lemixtrim_bias
+xdut vdd 0 iref rfp rfn lop lon grfp grfn glop glon nbias ndac pd lemixtrim_bias
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 

@@ -1,7 +1,8 @@
 * lemixtrim bench fixture
 * the deck sets vdd, rf_amp, lo_amp, flo and bit5..bit0 before including this file
 
-xdut vdd 0 rfp rfn lop lon outp outn vcmo iref trim5 trim4 trim3 trim2 trim1 trim0 lemixtrim
+xdut vdd 0 rfp rfn lop lon outp outn vcmo iref trim5 trim4 trim3 trim2 trim1 trim0
++ clk cen swap comp lemixtrim
 
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
@@ -36,3 +37,12 @@ rtrim0 trim0_s trim0 1k
 * baseband stage input
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+
+* on-chip trim at rest: comparator off, strobe and exchange low, comp into a gate's load
+vclk clk_s 0 0
+vcen cen_s 0 0
+vswap swap_s 0 0
+rclk clk_s clk 1k
+rcen cen_s cen 1k
+rswap swap_s swap 1k
+ccomp comp 0 5f

@@ -3,7 +3,7 @@
 
 * the dac at midscale with its own bias block, on noiseless loads at the mixer's output level,
 * so the differential noise is the dac's alone; vprobe_dn only gives .noise an input
-xbias_dn vdd 0 iref_dn pin_rfp_dn pin_rfn_dn pin_lop_dn pin_lon_dn grfp_dn grfn_dn glop_dn glon_dn nbias_dn ndac_dn lemixtrim_bias
+xbias_dn vdd 0 iref_dn pin_rfp_dn pin_rfn_dn pin_lop_dn pin_lon_dn grfp_dn grfn_dn glop_dn glon_dn nbias_dn ndac_dn pd_dn lemixtrim_bias
 iref_dn vdd iref_dn 10u
 rpin_rfp_dn pin_rfp_dn 0 50
 rpin_rfn_dn pin_rfn_dn 0 50

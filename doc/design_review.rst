@@ -153,8 +153,10 @@ This step, which draws the bias block and the DAC, covers finding 15.
        on-chip trim past the 2 mV limit.
      - high
      - The preamp comes first and the low-pass sits at its outputs.
-     - Covered by the on-chip trim step: the comparator bench's noise estimate and the model's
-       on-chip residual over 1000 draws.
+     - The comparator (netlist/lemixtrim_comp.spice) has its preamp ahead of the low-pass; the
+       row comp_decision_noise of signoff/lemixtrim.toml (bench comp_noise: the comparator's own
+       noise shares from .noise and the running mixer's share from the noise bench's own run)
+       and the model's row model_onchip_residual over 1000 draws with that noise.
    * - 15
      - The CI baseline was a paper figure, and the DAC-crossed fault reran the 30-sample trim
        row at every corner.
@@ -170,8 +172,10 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - Settling after the reset to midscale and the exchange did not close at ss.
      - medium
      - An idle clock after each jump, and a low-pass of at most 1.2 ns.
-     - Covered by the on-chip trim step: the comparator bench and the on-chip trim bench at ss,
-       and the controller's bench counting clocks.
+     - Rows comp_settling_step and comp_settling_jump at ss (bench comp_loop, the comparator in
+       the running macro), the row onchip_offset_trimmed of signoff/autotrim.toml at ss, and the
+       controller's bench (rtl/lemixtrim_sar_tb.sv), which checks the 43 clocks and the strobe's
+       timing against every code change.
    * - 17
      - With the top cell drawn, benches that open the macro could simulate schematic leaves.
      - medium
@@ -183,14 +187,16 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - The on-chip trim bench drove the macro's pins straight from d_cosim bridges.
      - low
      - Kit sky130hd buffers at transistor level between the bridges and the pins.
-     - Covered by the on-chip trim step: the on-chip trim bench's netlist, read.
+     - bench/autotrim_fixture.spice, read: every controller output reaches its pin through a
+       sky130_fd_sc_hd__buf_2 at transistor level with 20 fF of wire, COMP drives a buf_1's
+       input with 10 fF, and the clock enters through 50 ohm and a clkbuf_1.
 
 Round 4: the on-chip trim's decision, the noise estimate, area and CI time
 --------------------------------------------------------------------------
 
 The fourth round of the plan's review found findings 19 to 25. This step, one noise method and
-CI time, covers findings 20 and 25; the on-chip trim step covers 19, 21, 22 and 23, and the
-top-level step 24.
+CI time, covers findings 20 and 25; the on-chip trim step covers 19, 21, 22 and 23 (and 14, 16
+and 18 of round 3), and the top-level step 24.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +212,12 @@ top-level step 24.
        mixer's own output noise alone is about 0.25 mV rms over that bandwidth.
      - high
      - A low-pass near 8 ns, with each share of the budget printed apart.
-     - Covered by the on-chip trim step: the comparator bench's noise estimate with its shares
-       and the model's on-chip residual. The mixer's output noise that it uses is the one noise
-       method's (``output_noise_nv`` of the noise bench).
+     - The row comp_decision_noise (bench comp_noise, at tt, ss and ff) with the shares of the
+       mixer, the cross switch, the preamp and the low-pass's kT/C printed apart; the mixer's is
+       the noise bench's ``output_noise_nv`` from a run of the bench's own. It is met at ss and
+       not at tt and ff, and stands on signoff/pending after three recorded attempts
+       (doc/failures.md). The model's row model_onchip_residual draws the noise at its
+       estimate.
    * - 20
      - The noise bench credited the source with 2/pi times the held gain, so its estimate was
        0.8 to 1.1 dB below the model's and optimistic.
@@ -232,21 +241,23 @@ top-level step 24.
      - medium
      - Three clocks a decision, the strobe 2.5 clocks after the code change, a low-pass near
        8 ns.
-     - Covered by the on-chip trim step: the comparator bench's settling at ss, the controller's
-       bench and the on-chip trim bench at ss.
+     - Rows comp_settling_step and comp_settling_jump (bench comp_loop at ss, with the
+       low-pass's own ss time constant); the controller's bench, whose loop model has a settling
+       lag of one decision period; the on-chip trim bench at ss in signoff/autotrim.toml.
    * - 22
      - A comparator tail on NDAC would move every DAC current.
      - medium
      - The comparator's own leg on the mirror gate PD, now a port of the bias block.
-     - Covered by the on-chip trim step: the DAC step at the first decision after CEN rises and
-       the output's step when CEN falls.
+     - The row comp_turn_on_step (bench comp_loop: the output's step at the first decision after
+       CEN rises, every corner) and the figure cen_off_step_lsb of the same bench, the output's
+       step 15 to 25 ns after CEN falls, printed and not held to a limit.
    * - 23
      - The comparator's front end could not meet kT/C, the load on the outputs and the cross
        switch's noise together.
      - medium
      - A design point near 0.1 pF a side, 75 kohm loads, a 13 uA tail and a cascoded pair.
-     - Covered by the on-chip trim step: the comparator bench's input capacitance and noise
-       shares at tt, ss and ff.
+     - Rows comp_input_capacitance (bench comp, both exchange states) and comp_decision_noise
+       with its shares, at tt, ss and ff.
    * - 24
      - The three landed blocks alone take 0.0248 mm2, past 0.02 mm2 for the whole macro.
      - medium

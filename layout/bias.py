@@ -380,7 +380,7 @@ def draw(library):
     label(cell, "NDAC", "met3", RISER_X["NDAC"], 0.3)
     label(cell, "VSS", "met1", -nmos["half"] + RING / 2, nmos["s1"] / 2)
     label(cell, "VDD", "met1", -mirror["half"] + RING / 2, y_pmos + 5.0)
-    label(cell, "PD", "met3", RISER_X["PD"], y_pmos - 0.45, pin=False)
+    label(cell, "PD", "met3", RISER_X["PD"], y_pmos - 0.45)
     label(cell, "VT", "met1", *nmos["vt"], pin=False)
     return cell
 

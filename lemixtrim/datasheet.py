@@ -17,6 +17,10 @@ TOP_NETLIST = "netlist/lemixtrim.spice"
 MIXER_DECK = "bench/mixer.sp"
 FIXTURE = "bench/fixture.spice"
 TRIM_ALL = "results/trim_all.csv"
+AUTOTRIM_CONFIG = "signoff/autotrim.toml"
+AUTOTRIM_COMMAND = "signoff run signoff/autotrim.toml"
+AUTOTRIM_ALL = "results/autotrim_all.csv"
+AUTOTRIM_FIGURES = ("code", "code_a", "code_b", "clocks", "offset_after_mv")
 LAYOUT_PICTURE = "doc/layout_core.png"
 
 # the drawn blocks besides the core: configuration, picture and what is drawn in it
@@ -53,6 +57,7 @@ NOTE = re.compile(r"^lowest [a-z]+ margin: \S+$")
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 NOT_FINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
 WHERE = re.compile(r"^([a-z]+)(?: sample ([0-9]+))?$")
+STATISTIC = re.compile(r"^([a-z]+), ([a-z0-9/]+) of ([0-9]+) samples$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TRIM_ALL_HEADER = "sample,code,offset_before_mv,offset_after_mv"
 
@@ -67,6 +72,10 @@ PORTS = {
     "OUTN": ("output", "baseband output, negative"),
     "VCMO": ("output", "output common-mode sense, the resistive midpoint of OUTP and OUTN"),
     "IREF": ("input", "bias reference, into a diode-connected NMOS to VSS"),
+    "CLK": ("input", "comparator strobe, one pulse a decision from the trim controller"),
+    "CEN": ("input", "comparator enable, high for an on-chip trim"),
+    "SWAP": ("input", "exchanges the comparator's inputs for the second pass"),
+    "COMP": ("output", "comparator decision, held until the next strobe"),
 }
 TRIM_PORT = re.compile(r"^TRIM([0-9])$")
 
@@ -230,9 +239,14 @@ def read_values(path):
             raise DatasheetError(f"{path}:{index}: unparsed line {','.join(fields)!r}")
         name, where, value, unit, _ = fields
         match = WHERE.match(where)
-        if not name or not match:
+        statistic = STATISTIC.match(where)
+        if not name or not (match or statistic):
             raise DatasheetError(f"{path}:{index}: unparsed line {','.join(fields)!r}")
-        corner, sample = match.group(1), int(match.group(2) or 0)
+        if statistic:
+            # a row judged on a statistic of its samples, as (statistic, count)
+            corner, sample = statistic.group(1), (statistic.group(2), int(statistic.group(3)))
+        else:
+            corner, sample = match.group(1), int(match.group(2) or 0)
         row = rows.setdefault(name, {"unit": unit, "corners": {}})
         if row["unit"] != unit:
             raise DatasheetError(f"{path}:{index}: {name} in {unit!r}, above in {row['unit']!r}")
@@ -399,6 +413,24 @@ def read_trim_all(path):
         raise DatasheetError(f"{path}: {len(samples)} samples, at least two are needed")
     require(figures, ("untrimmed_sigma_mv", "worst_untrimmed_mv", "worst_trimmed_mv"), path)
     return {"samples": samples, "figures": figures}
+
+
+def read_autotrim_all(path):
+    """The summary lines of make autotrim-all's record, with the command that wrote it."""
+    lines = read_text(path).splitlines()
+    command = next((line.split("from: ", 1)[1] for line in lines[:1] if "from: " in line), None)
+    if command is None:
+        raise DatasheetError(f"{path}:1: no command line")
+    figures = {}
+    for index, line in enumerate(lines, 1):
+        if line.startswith("# ") and " = " in line:
+            match = LINE.match(line[2:].strip())
+            if not match:
+                raise DatasheetError(f"{path}:{index}: unparsed line {line!r}")
+            figures[match.group(1)] = number(match.group(2), f"{path}:{index}")
+    require(figures, ("samples", "failed_runs", "over_limit", "wrong_clock_count", "worst_mv",
+                      "median_abs_mv"), path)
+    return {"command": command, "figures": figures}
 
 
 # runs
@@ -621,6 +653,12 @@ def cell_value(values, row, corner, path):
     samples = entry["corners"].get(corner)
     if not samples:
         raise DatasheetError(f"{path}: no values of row {row['name']} at {corner}")
+    if "statistic" in row:
+        key = (row["statistic"], row["samples"])
+        if set(samples) != {key}:
+            raise DatasheetError(f"{path}: row {row['name']} at {corner} has no {row['statistic']} "
+                                 f"of {row['samples']} samples")
+        return figure_text(samples[key], row)
     if "samples" in row:
         expected = set(range(1, row["samples"] + 1))
         if set(samples) != expected:
@@ -665,7 +703,9 @@ def row_label(row):
     label = row["about"]
     if row.get("unit"):
         label += f" ({row['unit']})"
-    if "samples" in row:
+    if "statistic" in row:
+        label += f", {row['statistic']} of {row['samples']} samples"
+    elif "samples" in row:
         label += f", worst of {row['samples']} samples"
     if row["project"]:
         label += ", project row"
@@ -719,6 +759,23 @@ class Datasheet:
 
         self.values = {run.label: run.values() for run in self.runs}
         self.core_values = read_values(self.core_folder / "spec" / "values.csv")
+
+        self.autotrim_config = read_configuration(self.root, AUTOTRIM_CONFIG)
+        autotrim_folder = self.build / "signoff" / "autotrim"
+        self.autotrim_report = read_report(autotrim_folder / "report.json")
+        check_inputs(self.autotrim_report, autotrim_folder / "report.json", self.root)
+        self.report_paths["autotrim"] = autotrim_folder / "report.json"
+        self.autotrim_values = read_values(autotrim_folder / "spec" / "values.csv")
+        onchip_row = next(row for row in self.autotrim_config["rows"]
+                          if row["name"] == "onchip_offset_trimmed")
+        self.autotrim_runs = {
+            (corner, sample): require(read_log(
+                autotrim_folder / "spec" / "autotrim" / f"{corner}_sample_{sample}" / "command.log"),
+                AUTOTRIM_FIGURES, f"{corner} sample {sample}")
+            for corner in row_corners(onchip_row, self.corners)
+            for sample in range(1, onchip_row["samples"] + 1)}
+        record = self.root / AUTOTRIM_ALL
+        self.autotrim_all = read_autotrim_all(record) if record.is_file() else None
 
         self.ports = read_ports(self.root / TOP_NETLIST)
         self.conditions = read_conditions(self.root / MIXER_DECK, self.root / FIXTURE)
@@ -907,7 +964,10 @@ class Datasheet:
             "OUTP": f"{fmt_span(outputs)} V DC over the corners, into {plain(conditions['load_pf'])} pF",
             "VCMO": "output DC, high impedance",
             "IREF": f"{plain(conditions['iref_ua'])} uA into the pin",
+            "CLK": "CMOS, 0 or VDD, low in normal use",
+            "COMP": "CMOS, 0 or VDD, low while CEN is low",
         }
+        levels["CEN"] = levels["SWAP"] = levels["CLK"]
         levels["RFN"] = levels["RFP"]
         levels["LON"] = levels["LOP"]
         levels["OUTN"] = levels["OUTP"]
@@ -1045,12 +1105,18 @@ class Datasheet:
         header = ("Row", "Limit", *columns(self.corners, runs), "Status")
         report_path = self.report_paths["extracted"]
         rows = []
+        unrecorded = []
         for row in self.config["rows"]:
             present = row_corners(row, self.corners)
             cells = []
             for corner in self.corners:
                 for run in runs:
-                    if corner in present:
+                    # the schematic record holds only the rows of its own run
+                    if run.label == "schematic" and row["name"] not in self.values[run.label]:
+                        cells.append("")
+                        if row["name"] not in unrecorded:
+                            unrecorded.append(row["name"])
+                    elif corner in present:
                         cells.append(cell_value(self.values[run.label], row, corner,
                                                 run.values_path))
                     else:
@@ -1088,6 +1154,11 @@ class Datasheet:
             "",
             *table(header, rows),
             "",
+        ]
+        if unrecorded:
+            lines += [f"The schematic record holds no figure of {self.join_names(unrecorded)}, "
+                      "whose benches it did not run.", ""]
+        lines += [
             f"The drawn core alone, with its gates driven through bench resistors and NBIAS from a "
             f"bench diode, from `{CORE_COMMAND}` (extracted):",
             "",
@@ -1330,10 +1401,92 @@ class Datasheet:
             lines += [""]
         return lines
 
+    def onchip_section(self):
+        report_path = self.report_paths["autotrim"]
+        path = self.build / "signoff" / "autotrim" / "spec" / "values.csv"
+        rows = []
+        for row in self.autotrim_config["rows"]:
+            present = row_corners(row, self.corners)
+            cells = [cell_value(self.autotrim_values, row, corner, path) if corner in present
+                     else "" for corner in self.corners]
+            rows.append((row_label(dict(row, project=False)), limit_text(row), *cells,
+                         row_status(self.autotrim_report, row, report_path)))
+        runs = [(corner, str(sample), str(int(values["code_a"])), str(int(values["code_b"])),
+                 str(int(values["code"])), fmt(values["offset_after_mv"]))
+                for (corner, sample), values in self.autotrim_runs.items()]
+        model = {corner: self.extracted.log("model", corner, ("onchip_residual_worst_mv",
+                                                               "onchip_residual_median_mv"))
+                 for corner in self.corners}
+
+        lines = [
+            "## On-chip trim",
+            "",
+            "The macro can also trim itself, with a clocked comparator (lemixtrim_comp) on OUTP "
+            "and OUTN and a search controller in logic beside it (lemixtrim_sar, "
+            "rtl/lemixtrim_sar.sv, synthesised for sky130hd). The static TRIM pins stay, and with "
+            "auto low the controller passes trim_pins to the DAC unchanged. With the LO running "
+            "and the RF quiet, a start runs two successive-approximation passes of six decisions. "
+            "Pass A reads the output straight and ends at the largest code cA whose output, plus "
+            "the comparator's own offset, is still positive. Pass B reads it through the "
+            "comparator's cross switch and ends at cB, where the offset enters with the other "
+            "sign. The final code is (cA + cB + 1) >> 1, free of the comparator's static offset, "
+            "within one LSB of the null.",
+            "",
+            *table(("Clock edge", "Event"), [
+                ("E0", "start seen: code to midscale (32), CEN high, SWAP low"),
+                ("E3 + 3k, k = 0 to 5", "pass A trial code k; strobe on CLK 2.5 clocks later; "
+                 "COMP registered 3 clocks later"),
+                ("E21", "exchange: SWAP high, code back to 32, an idle decision period"),
+                ("E24 + 3k, k = 0 to 5", "pass B trial code k, its decision inverted"),
+                ("E42", "final code, CEN and SWAP low, done high"),
+            ]),
+            "",
+            "A calibration takes 43 clocks, 0.86 us at 50 MHz. CEN rises a whole idle decision "
+            "period before the first strobe, because the comparator's preamp draws its tail from "
+            "a leg of its own on the bias block's mirror gate PD and must settle first.",
+            "",
+            f"The loop runs in `{AUTOTRIM_COMMAND}`: the macro on transistors (the core, bias block "
+            "and DAC extracted, the comparator from its schematic) with the controller's RTL in "
+            "ngspice's d_cosim under Icarus, kit sky130hd buffers at transistor level between the "
+            "bridges and the pins, a 50 MHz clock through 50 ohm, 0.5 pF on each output, and each "
+            "corner's own supply and temperature. The same configuration runs the controller's "
+            "self-checking bench, its reset test and the stock OpenROAD flow "
+            f"(last verdict: SIGNOFF {self.autotrim_report['verdict']}).",
+            "",
+            *table(("Row", "Limit", *self.corners, "Status"), rows),
+            "",
+            *table(("Corner", "Sample", "cA", "cB", "Final code", "Offset after trim (mV)"), runs),
+            "",
+            "The model runs the same two-pass search on its 1000 offset draws, with the "
+            "comparator's offset drawn at its 4-sigma budget of 15 mV, its decision noise and the "
+            "settling lag at the strobe: worst residual "
+            + ", ".join(f"{fmt(model[corner]['onchip_residual_worst_mv'])} mV at {corner}"
+                        for corner in self.corners)
+            + ", median "
+            + ", ".join(f"{fmt(model[corner]['onchip_residual_median_mv'])} mV"
+                        for corner in self.corners) + ".",
+            "",
+        ]
+        if self.autotrim_all:
+            figures = self.autotrim_all["figures"]
+            lines += [
+                f"`make autotrim-all` ran `{self.autotrim_all['command']}` and recorded "
+                f"{int(figures['samples'])} samples in {AUTOTRIM_ALL}: worst offset after trim "
+                f"{fmt(figures['worst_mv'])} mV, median {fmt(figures['median_abs_mv'])} mV, "
+                f"{int(figures['over_limit'])} over 2 mV, {int(figures['failed_runs'])} runs "
+                f"without a result and {int(figures['wrong_clock_count'])} with another clock "
+                "count.",
+                "",
+            ]
+        else:
+            lines += [f"`make autotrim-all` has not been recorded ({AUTOTRIM_ALL} is missing).",
+                      ""]
+        return lines
+
     def text(self):
         sections = (self.header(), self.design(), self.pins(), self.trim_code(), self.ratings(),
                     self.results(), self.model_section(), self.noise_section(),
-                    self.not_covered())
+                    self.onchip_section(), self.not_covered())
         lines = [line for section in sections for line in section]
         while lines and lines[-1] == "":
             lines.pop()

@@ -14,7 +14,7 @@ from lemixtrim.devices import NetlistError, logical_lines, spice_number
 from lemixtrim.mismatch import Draws, core_parts
 from lemixtrim.model import ModelError
 from lemixtrim.noise_post import HIGH_HZ, NoiseError
-from lemixtrim.search import MeasurementError, trim
+from lemixtrim.search import Comparator, MeasurementError, trim, two_pass
 from lemixtrim.session import Session, SimulationError
 from lemixtrim.tones import MeasurementError as ToneError
 
@@ -32,6 +32,16 @@ LO_SWEEP = (-0.8, 0.8, 0.01)
 RF_SWEEP = (-0.1, 0.1, 0.005)
 DRAWS = 1000
 DRAW_SEED = 1
+
+# the on-chip trim's comparator: its offset drawn at the 4-sigma budget of 15 mV, its own noise
+# at the worst of the comparator bench's estimates (140 uV at ff, signoff sim
+# signoff/lemixtrim.toml comp), beside the mixer's, and the 2.5 clocks from a code change to
+# the strobe at 50 MHz against the low-pass's 9 ns at ss, the slowest corner
+COMPARATOR_SIGMA_MV = 15.0 / 4
+COMPARATOR_NOISE_MV = 0.14
+LOWPASS_TAU_S = 9e-9
+STROBE_DELAY_S = 50e-9
+ONCHIP_SEED = 2
 HOLD_TOLERANCE_V = 1e-4
 
 
@@ -75,11 +85,14 @@ def opened_macro(top):
 
 
 def midscale_pins():
+    """Trim pins at midscale and the on-chip trim's pins at rest, the comparator off."""
     trims = []
     for bit in reversed(range(BITS)):
         level = "{vdd}" if bit == BITS - 1 else "0"
         trims += [f"vtrim{bit} trim{bit}_s 0 {level}", f"rtrim{bit} trim{bit}_s trim{bit} 1k"]
-    return trims
+    for pin in ("clk", "cen", "swap"):
+        trims += [f"v{pin} {pin}_s 0 0", f"r{pin} {pin}_s {pin} 1k"]
+    return trims + ["ccomp comp 0 5f"]
 
 
 def block_deck(header, netlist, top):
@@ -134,7 +147,7 @@ def pins_deck(header, netlist, top):
         "vground vss 0 0",
         *midscale_pins(),
         "xpins vdd vss rfp_b rfn_b lop_b lon_b outp_b outn_b vcmo_b iref_b "
-        "trim5 trim4 trim3 trim2 trim1 trim0 lemixtrim",
+        "trim5 trim4 trim3 trim2 trim1 trim0 clk cen swap comp lemixtrim",
         "iref_b vdd iref_b 10u",
         "cloadpb outp_b 0 0.5p",
         "cloadnb outn_b 0 0.5p",
@@ -527,18 +540,26 @@ def noise_model(values, gain_from_gate, flo, node_tau, temp_c):
             "noise_output_nv": figures["output_noise_nv"]}
 
 
-def mismatch_model(values, sweeps, commutation, gain, netlist, corner, draws=DRAWS):
+def offset_draws(values, sweeps, commutation, netlist, draws=DRAWS):
+    """The dac step, the steering slope and each draw's untrimmed offset in mV."""
     parts = core_parts(netlist)
     load = model.load_resistance(values["outp_base"], values["outp_probe"], PROBE_A)
     step = model.dac_step_mv(values["offset_31"], values["offset_32"])
+    slope = second_order_terms(values, sweeps, commutation)[2]
+    drawn = list(Draws(parts, load, draws, DRAW_SEED))
+    offsets = [1000 * model.untrimmed_offset_v(values["offset_32"], values["drop_v"], slope, draw)
+               for draw in drawn]
+    return step, drawn, offsets
+
+
+def mismatch_model(values, sweeps, commutation, gain, netlist, corner, draws=DRAWS):
+    step, drawn, offsets = offset_draws(values, sweeps, commutation, netlist, draws)
     cubic, square_cm, slope = second_order_terms(values, sweeps, commutation)
 
     before = []
     after = []
     intercepts = []
-    for draw in Draws(parts, load, draws, DRAW_SEED):
-        offset_mv = 1000 * model.untrimmed_offset_v(values["offset_32"], values["drop_v"], slope,
-                                                    draw)
+    for draw, offset_mv in zip(drawn, offsets):
         result = trim(lambda code: offset_mv - step * (code - MIDSCALE), BITS)
         before.append(result.offset_before_mv)
         after.append(result.offset_after_mv)
@@ -559,6 +580,35 @@ def mismatch_model(values, sweeps, commutation, gain, netlist, corner, draws=DRA
     if corner == "tt":
         figures["sigma_ratio"] = figures["offset_sigma_mv"] / recorded_sigma_mv()
     return figures
+
+
+def decision_noise_mv(output_noise_nv, tau=LOWPASS_TAU_S * 8 / 9):
+    """The mixer's white output noise over the low-pass's noise bandwidth, 1/(4 tau), with the
+    comparator's own share beside it."""
+    if not output_noise_nv > 0 or not tau > 0:
+        raise ModelError(f"output noise {output_noise_nv} nV/rtHz and tau {tau} s must be positive")
+    mixer_mv = output_noise_nv * 1e-9 * math.sqrt(1 / (4 * tau)) * 1000
+    return math.hypot(mixer_mv, COMPARATOR_NOISE_MV)
+
+
+def onchip_model(values, sweeps, commutation, netlist, output_noise_nv, draws=DRAWS):
+    """The two-pass on-chip search on each offset draw, with a comparator offset, decision noise
+    and the settling lag at the strobe drawn for each."""
+    step, _, offsets = offset_draws(values, sweeps, commutation, netlist, draws)
+    noise_mv = decision_noise_mv(output_noise_nv)
+    lag = math.exp(-STROBE_DELAY_S / LOWPASS_TAU_S)
+    rng = np.random.default_rng(ONCHIP_SEED)
+    residuals = []
+    for offset_mv in offsets:
+        comparator = Comparator(rng.normal(0.0, COMPARATOR_SIGMA_MV), noise_mv, lag, rng)
+        result = two_pass(lambda code: offset_mv - step * (code - MIDSCALE), comparator, BITS)
+        residuals.append(result.offset_after_mv)
+    return {
+        "onchip_decision_noise_uv": noise_mv * 1000,
+        "onchip_residual_worst_mv": worst_abs(residuals),
+        "onchip_residual_worst_abs_mv": abs(worst_abs(residuals)),
+        "onchip_residual_median_mv": statistics.median(abs(value) for value in residuals),
+    }
 
 
 def worst_abs(values):
@@ -610,12 +660,20 @@ def run(header, netlist, folder, top=TOP, corner="tt", temp_c=27.0, ngspice="ngs
     figures["cg_transient_db"] = transient_gain(header, netlist, top, folder, ngspice)
     figures["cg_error_db"] = abs(figures["cg_db"] - figures["cg_transient_db"])
 
-    return estimate(figures, {
+    figures = estimate(figures, {
         "noise": lambda: noise_model(values, gain / values["k_in"], flo,
                                      figures["node_tau_ps"] * 1e-12, temp_c),
         "offset and iip2": lambda: mismatch_model(values, sweeps, commutation, gain, netlist,
                                                   corner),
     })
+
+    # the on-chip search draws its decision noise from the noise path's output noise
+    def onchip():
+        if "noise_output_nv" not in figures:
+            raise ModelError("no output noise, since the noise path was not estimated")
+        return onchip_model(values, sweeps, commutation, netlist, figures["noise_output_nv"])
+
+    return estimate(figures, {"on-chip trim": onchip})
 
 
 def estimate(figures, paths):

@@ -18,7 +18,7 @@ class RunError(Exception):
     pass
 
 
-def read_sample(path):
+def read_sample(path, figures=FIGURES):
     if not path.is_file():
         raise RunError(f"{path}: no log, the sample did not run")
     values = {}
@@ -30,10 +30,10 @@ def read_sample(path):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise RunError(f"{path}:{number}: not a number in {line.strip()!r}")
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in figures if name not in values]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
-    if any(not math.isfinite(values[name]) for name in FIGURES):
+    if any(not math.isfinite(values[name]) for name in figures):
         raise RunError(f"{path}: a figure is not finite")
     return values
 

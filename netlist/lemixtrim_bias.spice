@@ -1,4 +1,4 @@
-.subckt lemixtrim_bias VDD VSS IREF RFP RFN LOP LON GRFP GRFN GLOP GLON NBIAS NDAC
+.subckt lemixtrim_bias VDD VSS IREF RFP RFN LOP LON GRFP GRFN GLOP GLON NBIAS NDAC PD
 
 * junctions as drawn, a column shared by two fingers split between them
 

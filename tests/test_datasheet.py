@@ -368,7 +368,10 @@ def write_values(path, config, run):
         base = row_base(index, row)
         for corner in datasheet.row_corners(row, CORNERS):
             value = base if not row.get("unit") else shifted(base, run, corner)
-            if "samples" in row:
+            if "statistic" in row:
+                lines.append(f"{row['name']},\"{corner}, {row['statistic']} of {row['samples']} "
+                             f"samples\",{value:.6g},{row.get('unit', '')},schematic")
+            elif "samples" in row:
                 lines += [f"{row['name']},{corner} sample {sample},{value + 0.001 * sample:.6g},"
                           f"{row.get('unit', '')},schematic" for sample in range(1, row["samples"] + 1)]
             else:
@@ -423,6 +426,7 @@ def write_run(spec, run, config):
         model["iip2_dbm"] = {"tt": 50.0, "ss": 45.0, "ff": 55.0}[corner]
         if corner == "tt":
             model["sigma_ratio"] = 0.93
+        model.update(onchip_residual_worst_mv=-0.8, onchip_residual_median_mv=0.3)
         write(spec / "model" / corner / "command.log", figures(model))
 
     for sample in range(1, trim_row["samples"] + 1):
@@ -460,6 +464,16 @@ def make_build(folder):
         write_report(folder / "signoff" / Path(config_path).stem / "report.json", block["rows"],
                      {f"{cell}.area_um2": area, f"{cell}.wiring_fF": wiring},
                      checks=("drc", "lvs", "pex"))
+    autotrim = datasheet.read_configuration(ROOT, datasheet.AUTOTRIM_CONFIG)
+    autotrim_folder = folder / "signoff" / "autotrim"
+    write_values(autotrim_folder / "spec" / "values.csv", autotrim, "extracted")
+    write_report(autotrim_folder / "report.json", autotrim["rows"])
+    for corner in CORNERS:
+        for sample in (1, 2):
+            write(autotrim_folder / "spec" / "autotrim" / f"{corner}_sample_{sample}" / "command.log",
+                  figures({"code": 29 + sample, "code_a": 25, "code_b": 34 + 2 * sample,
+                           "clocks": 43, "offset_after_mv": -0.25 * sample,
+                           "offset_after_abs_mv": 0.25 * sample}))
     write(folder / "signoff" / "core" / "spec" / "values.csv", [
         "row,where,value,unit,netlist",
         *(f"core_conversion_gain,{corner},{shifted(7.0, 'extracted', corner):.6g},dB,layout"
@@ -653,7 +667,8 @@ def test_every_drawn_block_is_shown_with_its_area(generated):
         assert f"]({picture})" in text
     assert "It covers 11636 um2" in text
     assert "546 fF of wiring capacitance" in text
-    assert "as schematic" not in text
+    assert "The cell lemixtrim_comp is not drawn, and every run simulates it as schematic." in text
+    assert "lemixtrim_bias is not drawn" not in text
 
 
 def test_a_record_whose_sources_changed_during_the_run_is_not_written(generated, tmp_path):
@@ -669,3 +684,31 @@ def test_a_record_whose_sources_changed_during_the_run_is_not_written(generated,
         schematic_record.write(build / "schematic", tmp_path / "record.csv",
                                tmp_path / "none.txt", root=ROOT, made="a run")
     assert not (tmp_path / "record.csv").exists()
+
+
+def test_the_on_chip_trim_has_its_rows_runs_and_model(generated):
+    _, _, text = generated
+    section = text[text.index("## On-chip trim"):]
+    assert "(cA + cB + 1) >> 1" in section
+    assert "| ss | 2 | 25 | 38 | 31 | -0.500 |" in section
+    assert "worst residual -0.800 mV at tt" in section
+    assert cells(section, "Output offset after the on-chip trim")[-1] == "met"
+    assert "make autotrim-all" in section
+
+
+def test_a_statistic_row_reads_its_statistic(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "spread,tt sample 1,1.0,mV,schematic\n"
+                    "spread_sigma,\"tt, sigma of 5 samples\",3.97,mV,schematic\n")
+    values = datasheet.read_values(path)
+    row = {"name": "spread_sigma", "statistic": "sigma", "samples": 5, "max": 3.75, "unit": "mV"}
+    assert datasheet.cell_value(values, row, "tt", path) == "3.97"
+    assert datasheet.row_label(dict(row, about="Spread", project=True)) == \
+        "Spread (mV), sigma of 5 samples, project row"
+    with pytest.raises(DatasheetError, match="no sigma of 4 samples"):
+        datasheet.cell_value(values, dict(row, samples=4), "tt", path)
+    path.write_text("row,where,value,unit,netlist\n"
+                    "spread_sigma,\"tt, sigma of samples\",3.97,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="unparsed line"):
+        datasheet.read_values(path)

@@ -34,7 +34,8 @@ def test_dummies_and_resistors_are_left_out():
 
     assert "xdut.xcore.xdummy" not in paths
     assert "xdut.xcore.xrl" not in paths
-    assert len(paths) == 9
+    assert len(paths) == 10
+    assert "xdut.xcomp.xm1" in paths
 
 
 def test_probe_names_follow_the_model():

@@ -123,3 +123,12 @@ def test_the_layout_scripts_draw_every_block_on_a_fresh_clone(tmp_path):
         gds = copy / "build" / f"lemixtrim_{block}.gds"
         assert gds.stat().st_size > 10000, gds
         assert f"wrote build/lemixtrim_{block}.gds" in result.stdout
+
+
+def test_check_starts_the_on_chip_trim_first_and_runs_it_once():
+    result = make("-n", "check")
+    assert result.returncode == 0, result.stderr
+    first = result.stdout.index("signoff run -v signoff/autotrim.toml")
+    assert first < result.stdout.index("signoff run -v signoff/lemixtrim.toml")
+    assert "-e '^signoff/autotrim.toml$$'" in result.stdout or \
+        "-e '^signoff/autotrim.toml$'" in result.stdout

@@ -299,7 +299,7 @@ def test_mixer_deck_runs_the_mixer_bench_on_the_signoff_cells(tmp_path):
 
 def test_opened_macro_holds_the_blocks_and_wire_loads():
     body = model_bench.opened_macro(ROOT / "netlist" / "lemixtrim.spice")
-    assert sum(line.lower().startswith("x") for line in body) == 3
+    assert sum(line.lower().startswith("x") for line in body) == 4
     assert any(line.lower().startswith("cwgrfp") for line in body)
 
 
@@ -339,3 +339,17 @@ def test_pin_driven_macro_and_noise_parts_stay_out_of_the_sweep_deck(tmp_path):
     assert "vlodiff" in sweeps and "vrfdiff" in sweeps
     assert "xpins vdd vss" in pins and "noise_parts.spice" in pins
     assert "vtrim5 trim5_s 0 {vdd}" in pins and "vtrim5 trim5_s 0 {vdd}" in sweeps
+
+
+# decision noise of the on-chip search
+
+def test_decision_noise_adds_the_comparator_share_in_quadrature():
+    from lemixtrim.model_bench import decision_noise_mv
+    mixer = 18.4e-9 * math.sqrt(1 / (4 * 8e-9)) * 1000
+    assert mixer == pytest.approx(0.1029, abs=1e-4)
+    assert decision_noise_mv(18.4, 8e-9) == pytest.approx(math.hypot(mixer, 0.14))
+    assert decision_noise_mv(36.8, 8e-9) == pytest.approx(math.hypot(2 * mixer, 0.14))
+    with pytest.raises(ModelError):
+        decision_noise_mv(0.0)
+    with pytest.raises(ModelError):
+        decision_noise_mv(18.4, -1e-9)

@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from lemixtrim.search import MeasurementError, trim
+import numpy as np
+
+from lemixtrim.search import Comparator, MeasurementError, trim, two_pass
 
 
 # 0.5 mV a unit on each side; sign=-1 crosses the dac
@@ -129,3 +131,58 @@ def test_narrow_dac():
     assert result.code == 2
     assert result.offset_before_mv == pytest.approx(-1.8)
     assert result.offset_after_mv == pytest.approx(0.2)
+
+
+# the on-chip two-pass search
+
+def test_two_pass_cancels_the_comparator_offset():
+    measure, _ = model_dac(10.2)
+    plain = two_pass(measure, Comparator())
+    assert (plain.code_a, plain.code_b, plain.code) == (41, 41, 41)
+    assert plain.offset_after_mv == pytest.approx(0.7)
+    for voc in (3.0, -3.0, 12.5, -12.5):
+        result = two_pass(measure, Comparator(voc))
+        assert result.code in (41, 42)
+        assert abs(result.offset_after_mv) < 1.0
+        assert result.code_a - result.code_b == pytest.approx(2 * voc, abs=1)
+        assert (result.code_a > result.code_b) == (voc > 0)
+
+
+def test_two_pass_rounds_an_odd_sum_up():
+    measure, _ = model_dac(10.2)
+    result = two_pass(measure, Comparator(0.5))
+    assert (result.code_a, result.code_b) == (42, 41)
+    assert result.code == 42
+
+
+def test_two_pass_ends_at_the_range_ends():
+    high, _ = model_dac(60.0)
+    low, _ = model_dac(-60.0)
+    assert two_pass(high, Comparator(5.0)).code == 63
+    assert two_pass(low, Comparator(-5.0)).code == 0
+
+
+def test_two_pass_lag_pulls_toward_the_previous_code():
+    # a large lag holds the output near midscale's offset, so pass a overshoots upward
+    measure, _ = model_dac(10.2)
+    settled = two_pass(measure, Comparator())
+    lagged = two_pass(measure, Comparator(lag=0.5))
+    assert lagged.code_a > settled.code_a
+
+
+def test_two_pass_noise_needs_a_generator_and_is_seeded():
+    measure, _ = model_dac(10.2)
+    with pytest.raises(ValueError):
+        Comparator(noise_mv=0.1)
+    with pytest.raises(ValueError):
+        Comparator(lag=1.0)
+    first = two_pass(measure, Comparator(2.0, 0.3, rng=np.random.default_rng(4)))
+    second = two_pass(measure, Comparator(2.0, 0.3, rng=np.random.default_rng(4)))
+    assert first == second
+
+
+def test_two_pass_refuses_a_garbled_offset():
+    with pytest.raises(MeasurementError):
+        two_pass(lambda code: "nan", Comparator())
+    with pytest.raises(MeasurementError):
+        two_pass(lambda code: math.nan, Comparator())

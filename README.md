@@ -8,7 +8,9 @@ voltage. A 6-bit current-steering DAC sinks a differential current from the load
 output DC offset, and a production search sets its code through static pins. The main figure is
 the output DC offset after trim, within 2 mV. The core, the bias block and the DAC are drawn, and
 every row is judged on their three extractions, joined by estimated wire loads until the top
-level is drawn.
+level is drawn. The macro can also trim itself: a clocked comparator on the outputs and a
+search controller in logic beside the macro find the code in two passes with the comparator's
+inputs exchanged, so that its own offset cancels (section On-chip trim).
 
 Every bias comes from the 10 uA reference at IREF. The RF and LO common modes come from a replica
 stack (a PMOS mirror into R_lo, a diode-connected replica of the gm pair, and R_tail), so the
@@ -28,7 +30,10 @@ regulated, so the macro has no feedback loop to stabilise and no self-biased loo
    RFP ─Cc─ GRFP ── M1 ┤ ───── Rdeg ───── ├ M2 ── GRFN ─Cc─ RFN
                      M3 0.4 mA        0.4 mA M4 (split tails)
                                 VSS
-   IREF 10 uA ──► bias: NBIAS (tails), NDAC (DAC), VCMRF and VCMLO through Rb
+   IREF 10 uA ──► bias: NBIAS (tails), NDAC (DAC), VCMRF and VCMLO through Rb, PD (comparator)
+
+   OUTP, OUTN ──► comparator: cross switch (SWAP), preamp, low-pass, latch ──► COMP
+                  strobe CLK, enable CEN; its tail from a leg of its own on PD
 ```
 
 ## Results
@@ -41,18 +46,23 @@ writes from its run of `signoff sim signoff/lemixtrim.toml mixer op trim drift n
 --schematic --out build/schematic` (made on 2026-12-26 at 01:22 UTC, as the record says), which
 simulates the blocks' schematics as LVS compares them, without their wiring. CI no longer runs
 the schematic column; the datasheet reads the record and says whether its sources have changed
-since. Both runs use the kit's models with
+since. The record predates the comparator and the bias block's PD port, so nine of its sources
+have changed and its figures are those of the macro without them; the extracted figures are
+those of `make check` on the working tree of this step (2026-12-26), with the comparator on the
+outputs. Its 20 fF a side lowers the bandwidth from 233 to 223 MHz at tt and the model's gain
+error grows by 0.05 to 0.07 dB; every other row moves by less than its last digit. Both runs
+use the kit's models with
 junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V,
 85 C, low resistors and capacitors).
 
 | Figure | Specification | tt sch. | tt extr. | ss sch. | ss extr. | ff sch. | ff extr. | Status |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.12 | 9.35 | 8.66 | 6.18 | 5.40 | met, extracted |
-| Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 233 | 233 | 209 | 312 | 270 | met, extracted |
-| Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.71 | met, extracted |
+| Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 223 | 233 | 201 | 311 | 255 | met, extracted |
+| Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.72 | met, extracted |
 | Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.41 | | | | | met, extracted |
 | Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.51 | 0.52 | 0.58 | 0.43 | 0.46 | met, extracted |
-| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.5 | 13.1 | 12.4 | 13.0 | 12.6 | 13.2 | met, extracted, estimate |
+| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.5 | 13.2 | 12.4 | 13.0 | 12.6 | 13.3 | met, extracted, estimate |
 | Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.199 | 0.110 | 0.113 | met, extracted |
 | Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.126 | 0.134 | 0.147 | 0.085 | 0.082 | met, extracted |
 | Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.114 | 0.113 | 0.421 | 0.420 | met, extracted |
@@ -60,9 +70,10 @@ junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitor
 | Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 18.93 | 18.93 | 20.40 | 20.40 | met, extracted |
 | Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 18.94 to 20.23 | 18.94 to 20.23 | 19.31 to 20.44 | 19.31 to 20.44 | met, extracted |
 | Trim direction, code 0 less code 63 with the LO at rest (mV, project row) | at least 20 | 45.1 | 45.1 | 45.7 | 45.8 | 43.6 | 43.5 | met, extracted |
-| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.68 | 0.54 | 0.77 | 0.28 | 0.51 | met, extracted |
-| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.1 | 66.5 | 66.6 | 67.1 | 67.3 | met, model |
-| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 7.80 | 9.89 | 9.43 | 6.46 | 5.92 | met, model |
+| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.74 | 0.54 | 0.82 | 0.28 | 0.58 | met, extracted |
+| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.2 | 66.5 | 66.7 | 67.1 | 67.4 | met, model |
+| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 7.86 | 9.89 | 9.47 | 6.46 | 5.98 | met, model |
+| On-chip trim residual, worst of 1000 model draws (mV, project row) | within 2 | | 1.27 | | 1.40 | | 1.22 | met, model |
 
 Extraction costs 0.69 to 0.77 dB of gain over the corners. Most of it is the capacitance on IOP
 and ION, about 42 fF each in the core's extraction against the 12 fF that the first cut
@@ -213,7 +224,8 @@ project row of at least 4 dB.
 | DAC | layout/dac.py | 85.8 um x 60.7 um | 5,210 um2 | 132 MOSFET fingers | 546 fF | dac_step, 0.7 to 1.5 mV: 1.029, 1.094, 0.934 mV |
 
 The figures are those of `signoff run` on each configuration (report.json of build/signoff/core,
-bias and dac).
+bias and dac). The PMOS mirror's gate PD is now a pin of the bias block, on its met3 riser, for
+the comparator's own bias leg; the bias block still passes DRC, LVS and its row with it.
 
 The bias block's four 2 pF coupling capacitors (31 um x 31 um) run along the edge that faces
 the core, the RF pair on the left and the LO pair on the right, with the four Rb between the
@@ -373,6 +385,10 @@ also showed that the output common mode settles by about 1.6 mV with a time cons
 | VCMO | output | resistive midpoint of the outputs |
 | IREF | input | sinks the 10 uA reference into a diode-connected NMOS |
 | TRIM5 to TRIM0 | input | static CMOS trim code, 0 or VDD |
+| CLK | input | comparator strobe, one pulse a decision from the controller; low in normal use |
+| CEN | input | comparator enable, high for an on-chip trim; low in normal use |
+| SWAP | input | exchanges the comparator's inputs for the second pass |
+| COMP | output | comparator decision, held until the next strobe, low while CEN is low |
 
 A bit at 1 steers its DAC current into OUTP and lowers V(OUTP). Codes 0 to 63 span about
 +31.5 mV to -31.5 mV of differential offset in 1 mV steps. Production trim measures
@@ -392,8 +408,12 @@ no wire loads.
 | lemixtrim_load | two 2.85 um x 18 um res_high_po segments per side, two dummy segments, Rcm of about 65 kohm each in four segments |
 | lemixtrim_bias | tail reference diode (one tail finger) between the two feed fingers, PMOS mirror of w/l 128 at l = 2 um with four dummies, replica stack, NDAC diode, 2 pF coupling MIMs with their top plates on the gates, and 10 kohm Rb |
 | lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, a spare unit and 44 dummy units, steering pairs and local inverters |
+| lemixtrim_comp | trim comparator, not yet drawn: a PMOS cross switch (low-Vt, 1.5 um / 0.35 um), a cascoded NMOS preamp (pair 7.6 um / 0.25 um, 40 uA tail from a four-finger leg on PD switched at its drain, 34 kohm loads), a low-pass of 0.2 pF a side, a StrongARM latch, an SR latch cleared by CEN and an output inverter |
 | lemixtrim_core | gm, quad and loads |
-| lemixtrim | core, bias and DAC, with estimated wire loads between them |
+| lemixtrim | core, bias, DAC and comparator, with estimated wire loads between them |
+
+The trim controller lemixtrim_sar is synthesisable SystemVerilog (rtl/lemixtrim_sar.sv), placed
+and routed by the kit's stock OpenROAD flow on sky130hd (flow/) beside the macro.
 
 ## Trim DAC
 
@@ -416,6 +436,110 @@ Over 40 mismatch samples at tt on the extraction (`signoff sim signoff/dac.toml 
 --samples 40`) the DAC stays monotonic, its largest DNL in any sample is 0.28 LSB, and the carry
 DNL has a sigma of 0.12 LSB.
 
+## On-chip trim
+
+The macro can trim itself wherever the radio runs, at its own supply and temperature, as a second
+way beside the production search. The trim controller lemixtrim_sar (rtl/lemixtrim_sar.sv) sits
+beside the macro as sky130hd cells, drives TRIM5 to TRIM0, SWAP, CEN and the comparator's strobe
+CLK, and reads COMP. With auto low it passes its trim_pins to the DAC unchanged, so the static
+code works with no clock.
+
+| Controller port | Direction | Function |
+|---|---|---|
+| clk | input | up to 50 MHz |
+| rst_n | input | asynchronous reset, active low: idle, code register at midscale |
+| start | input | begins a calibration on a rising clk edge while idle and auto is high; ignored while busy |
+| auto | input | high: the calibration's code; low: code follows trim_pins |
+| trim_pins[5:0] | input | the static code |
+| comp | input | the comparator's decision |
+| code[5:0] | output | to TRIM5..TRIM0 |
+| swap, cen, strobe | output | to SWAP, CEN and CLK |
+| done | output | high from the final code until the next start |
+
+A start runs two successive-approximation passes of six decisions, three clocks each. On the
+edge that sees start (E0) the code goes to midscale and CEN rises, and an idle decision period
+lets the comparator's preamp settle. Pass A sets its trial codes on edges 3, 6 ... 18; each
+strobe comes 2.5 clocks after its code and COMP is registered on the next trial's edge. It ends
+at cA, the largest code at which V(OUTP) - V(OUTN) plus the comparator's own offset is still
+positive. On edge 21 SWAP rises and the code returns to midscale for another idle period, and
+pass B, with the inputs exchanged and its decision inverted, ends at cB, where the offset enters
+with the other sign. On edge 42 the code becomes (cA + cB + 1) >> 1, CEN and SWAP fall and done
+rises: 43 clocks, 0.86 us at 50 MHz. The comparator's static offset cancels, and the code lies
+within one LSB of the null.
+
+The comparator (netlist/lemixtrim_comp.spice) reads OUTP and OUTN through a PMOS cross switch
+into a cascoded NMOS preamp with a gain of 10 to 14, low-passes the preamp's outputs at 6.2 to
+9.4 ns, and decides in a StrongARM latch whose SR latch holds COMP until the next strobe. Its
+40 uA tail comes from a leg of its own on the bias block's mirror gate PD, switched at its drain,
+so the DAC's NDAC node never sees it. From `signoff run signoff/autotrim.toml` (2026-12-26, the
+comparator from its schematic, the rest extracted):
+
+| Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| own offset, 5 samples (mV) | -4.33 to 6.72 | -5.01 to 6.88 | -3.18 to 6.29 | within 15 |
+| offset sigma, 5 samples (mV) | 3.97 | 4.34 | 3.45 | 3.75, on signoff/pending |
+| offset left after the exchange, 5 samples (uV) | within 1.5 | within 1.5 | within 1.5 | 100 |
+| decision delay at 0.5 mV past the trip point (ns) | 0.61 | 1.46 | 0.44 | 5 at ss |
+| supply current, CEN high / low (uA) | 43.2 / 0.017 | 43.3 / 0.012 | 43.5 / 0.44 | 60 / leakage |
+| input capacitance, larger pin (fF) | 19.4 | 19.7 | 19.4 | 20 |
+| kickback at the inputs through 1.1 kohm (uV) | 0.22 | 0.16 | 0.43 | 500 |
+| preamp gain | 12.0 | 13.9 | 10.0 | 10 |
+| settling at the strobe, 16 LSB step / 32 LSB jump (LSB) | 0.0015 / 0.0026 | 0.063 / 0.0019 | 0.038 / 0.0046 | 0.1 at ss |
+| output step at the first decision after CEN rises (LSB) | 0.0046 | 0.0044 | 0.0053 | 0.05 |
+| output step 15 to 25 ns after CEN falls (LSB) | 0.069 | 0.094 | 0.052 | printed |
+| LO ripple at the latch, input-referred (uV) | 0.34 | 0.20 | 0.49 | 50 |
+| noise at a decision (uV rms) | 156 | 141 | 174 | 150, on signoff/pending |
+| of which the running mixer's (uV) | 99 | 94 | 101 | |
+| the cross switch's (uV) | 58 | 57 | 64 | |
+| the preamp's (uV) | 104 | 88 | 125 | |
+| the low-pass's kT/C (uV) | 16 | 11 | 22 | |
+
+The noise is an estimate: the comparator's shares come from .noise with the latch reset, from
+1 MHz (slower noise holds through both passes and cancels with the offset) to 10 GHz, referred by
+the preamp's gain; the mixer's share is the noise bench's own output noise (18.5, 19.1 and
+16.8 nV/sqrt(Hz)) through the comparator's transfer from a 1.1 kohm, 0.5 pF source. The
+comparator misses the noise budget by 4 to 16 % at tt and ff, because its input pair is held to
+the 20 fF load budget and its low-pass to the settling at ss (doc/failures.md).
+
+The whole loop runs in ngspice: the macro on transistors with the controller's RTL in d_cosim
+under Icarus, kit sky130hd buffers at transistor level between the bridges and the pins with
+estimated wire loads, a 50 MHz clock through 50 ohm, the LO running, the RF quiet and 0.5 pF on
+each output. Two fixed-seed mismatch samples a corner, at the corner's own supply and
+temperature, from the same run:
+
+| Corner | Sample | cA | cB | Final code | Offset after trim (mV) |
+|---|---|---|---|---|---|
+| tt | 1 | 31 | 31 | 31 | 0.490 |
+| tt | 2 | 24 | 31 | 28 | -0.137 |
+| ss | 1 | 31 | 31 | 31 | 0.463 |
+| ss | 2 | 24 | 30 | 27 | 0.651 |
+| ff | 1 | 31 | 31 | 31 | 0.489 |
+| ff | 2 | 24 | 32 | 28 | 0.068 |
+
+Every run took 43 clocks. The model runs the same two-pass search on its 1000 offset draws, with
+the comparator's offset drawn at its budget (15 mV at 4 sigma), its decision noise (the model's
+own output noise over the low-pass's bandwidth with the comparator's 140 uV, 169 to 177 uV in
+all) and the settling lag at the strobe: worst residual 1.27, 1.40 and 1.22 mV at tt, ss and ff,
+median 0.31, 0.32 and 0.28 mV (`signoff run signoff/lemixtrim.toml`, same day).
+
+`make autotrim-all` ran the loop on 30 mismatch samples at tt (signoff's seeds 1 to 30, four at
+a time beside a full `make check`, 2026-12-26, 75 min) and recorded each in
+results/autotrim_all.csv: every run took 43 clocks and ended with a result, the worst offset after
+trim is 0.722 mV and the median 0.201 mV, against 0.414 mV worst for the production search on the
+same seeds (the row offset_trimmed of that `make check`). The on-chip code lands within one LSB
+of the null, where the production search keeps the nearer of two codes.
+
+The controller's checks run in the same configuration. Its self-checking bench
+(rtl/lemixtrim_sar_tb.sv) puts it around a model of the loop (offset, the comparator's offset of
+either sign up to 15 mV, 0.15 mV of decision noise, a settling lag of 1 to 3 %, the DAC's step
+and a carry DNL of 0.27 LSB) and ran 427 cases with no failure, each final code within 2.52 LSB
+of the model's null (one LSB of rounding, the DNL's spread, the lag on a 16 LSB step and four
+sigma of noise), with every strobe and code edge timed, 43 clocks, done, the manual mode, resets
+in mid-calibration, starts while busy and offsets past the DAC's range. The reset test found no
+unknown output. The stock OpenROAD flow (sky130hd, 20 ns clock, a 5 % derate, slow
+ss_n40C_1v60 and fast ff_n40C_1v95 Liberty) routes it with no DRC violation and setup and hold
+slack of 1.35 and 0.31 ns at the slow corner and 3.19 and 0.10 ns at the fast one.
+
 ## Use
 
 A fresh machine of this project's kind has ngspice 45, Magic, netgen, KLayout, the sky130A kit
@@ -430,7 +554,8 @@ make check
 
 Every target that simulates draws the blocks first, so both work on a fresh clone.
 `make check` is the test command. It runs the tests and draws the blocks, then runs
-`signoff run` on signoff/lemixtrim.toml and on the blocks' own configurations side by side,
+`signoff run` on signoff/autotrim.toml (started first, since its on-chip trims are the longest
+runs), signoff/lemixtrim.toml and the blocks' own configurations side by side,
 regenerates the datasheet's text and compares it with the committed one, and prints
 signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses first.
 
@@ -453,6 +578,10 @@ signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses 
 | `make datasheet` | doc/datasheet.md and its plots from the last runs' reports |
 | `make datasheet-check` | the datasheet's text regenerated into build/ and compared with doc/datasheet.md |
 | `make im2` | the two-tone IM2 run of the extracted mixer with a known load imbalance, outside CI |
+| `make autotrim CORNER=ss` | one on-chip trim at one corner, both fixed-seed samples of signoff/autotrim.toml |
+| `make autotrim-all` | 30 on-chip trims at tt, written to results/autotrim_all.csv with every failure, outside CI |
+| `make sar` | the controller's self-checking bench and its reset test in Icarus |
+| `make sar-flow` | the controller through the stock OpenROAD flow, with DRC and slack at the slow and fast corners |
 | `make check` | the test command |
 
 Each bench was timed at tt, one run alone, before the bias block's and the DAC's layout keys
@@ -505,15 +634,18 @@ changed no figure, `.ci/run` on a clean clone of commit 7f23597 with an empty HO
 13 min 8 s (`make check` 788 s), with the same verdicts, every fault caught and the datasheet's
 text unchanged against its regenerated copy.
 
-Tools: ngspice, signoff, Magic, netgen, KLayout, GNU make, patch, and Python 3. signoff is the
-project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-`signoff run` ends in SIGNOFF PASS on signoff/core.toml, signoff/bias.toml, signoff/dac.toml and
-signoff/lemixtrim.toml. signoff/pending holds one row, of the injected-noise check that
-`make noise-check` runs outside CI (section Noise figure).
+Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
+Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and
+Python 3. signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. `signoff run` ends in SIGNOFF PASS on signoff/core.toml, signoff/bias.toml,
+signoff/dac.toml and signoff/lemixtrim.toml, and in SIGNOFF OPEN on signoff/autotrim.toml,
+whose only failing rows are the two on signoff/pending: the comparator's decision noise and its
+offset spread (section On-chip trim). signoff/pending also holds the row of the injected-noise
+check that `make noise-check` runs outside CI (section Noise figure).
 
 ## Faults
 
-Four deliberate faults are planted by signoff in a copy of the project, from three patches under
+Five deliberate faults are planted by signoff in a copy of the project, from four patches under
 tests/faults/. In signoff/lemixtrim.toml, crossing the DAC outputs at the top level must fail
 the project row trim_direction, the differential output at code 0 less that at code 63 with
 the LO at rest (caught at -45.8 to -43.5 mV). A tail reference diode drawn with 40 fingers like a
@@ -522,7 +654,9 @@ the typical conversion gain on the extraction (caught at -31.4 dB), and the same
 second entry must fail the project row on the model's own predicted gain (caught at
 -25.6 to -21.3 dB over the corners), so the model follows the transistors rather than a constant.
 In signoff/core.toml, one met3 riser of SP drawn with its lower via on the tails' SN bar,
-rebuilt by `make gds`, must fail LVS. The figures are those of the faults checks of the last
+rebuilt by `make gds`, must fail LVS. In signoff/autotrim.toml, the controller's pass B taking
+the comparator's decision without inverting it must fail the row on the controller bench's
+failures (caught with 2933 failures). The figures are those of the faults checks of the last
 `signoff run` of each configuration.
 
 ## Documents

@@ -43,6 +43,28 @@ changed since. `make schematic` on the sources of this step took 3 min 12 s of w
 four cores). The committed record is from a later run of the same target (2026-12-26 01:22 UTC),
 after the review's mends had changed two of its sources without changing a figure.
 
+## The on-chip trim's transient at a 20 ps maximum step
+
+An on-chip trim simulates 870 ns of the running macro with the controller in co-simulation, and
+CI runs two fixed-seed samples at each corner (signoff takes no fewer than two samples for a
+row). The two tt samples ran at 10 ps in `make check` on the working tree of this step
+(`signoff run signoff/autotrim.toml`, 2026-12-26) and at 20 ps in `signoff sim
+signoff/autotrim.toml autotrim --corner tt -j 2` on a copy of the same tree whose only change
+was the step:
+
+| Sample | 10 ps: cA, cB, code | 10 ps: offset (mV) | 20 ps: cA, cB, code | 20 ps: offset (mV) |
+|---|---|---|---|---|
+| 1 | 31, 31, 31 | 0.4985 | 31, 31, 31 | 0.4905 |
+| 2 | 24, 31, 28 | -0.1304 | 24, 31, 28 | -0.1371 |
+
+Every decision of both passes came out the same, and the offsets moved by 8.0 and 6.8 uV, within
+the 10 uV that the trim and drift step change was held to, so the on-chip runs use 20 ps. The
+saving is small, because the solver's own error control, not the step limit, sets most steps:
+the nominal devices at tt, run at both steps side by side on a machine that was otherwise running
+four on-chip trims (`signoff sim signoff/autotrim.toml autotrim --corner tt --samples 0 -j 1` on
+two copies of the tree), took 7 min 9 s of CPU time at 10 ps and 6 min 21 s at 20 ps, 11 % less,
+and ended at the same code with offsets of 0.1316 and 0.1275 mV.
+
 ## Before and after
 
 | Run | Commit | Wall time | `make check` | Rows of signoff/lemixtrim.toml | Its faults |

@@ -240,3 +240,52 @@ realization, at the outputs bin by bin and at IOP and ION from the bins at the L
 both sides. The outputs then read -0.700, -0.692 and -0.693 dB for the three seeds, a real
 loading by the quad's crossings that the held impedance misses; IOP and ION read -1.76 dB with
 about 1 dB of scatter between seeds, which stays on signoff/pending.
+
+## Co-simulation stopped where two code bits switched on one edge
+
+The first on-chip trim run stopped at 546 ns with "timestep too small" (trouble with node
+vauto#branch), on the clock edge where pass B's first decision dropped bit 5 and raised bit 4 at
+once. A deck of the controller, the bridges and the kit buffers alone, with the macro left out,
+stopped at the same instant in 21 s. The adc_bridge read the buffers' outputs with a delay of
+10 ps, equal to the transient's maximum step. With the bridge delay at 1 ps (the kit buffers
+ahead of it carry the real delay) the same deck and the whole loop ran to the end; a 20 ps
+maximum step also ran, and was not kept, since the trim transients use 10 ps.
+
+## Comparator that decided before its preamp had settled
+
+In the first whole-loop runs (`signoff sim signoff/autotrim.toml autotrim --corner tt`, the
+comparator's first cut) the first decision of pass A was wrong: sample 2 read its output at
+-3.71 mV as positive, so pass A ended at code 32 or 33 and the final code at 30, with
+-1.68 mV left. The preamp's outputs were still falling from VDD at the first strobe, 110 ns after
+CEN rose. The tail's diode gate carried 32 fingers of 0.5 um by 2 um and charged from one PD
+finger (0.625 uA), so it took about 300 ns to settle. The leg became four fingers (2.5 uA) and
+the tail twelve fingers of 1 um by 0.5 um at a ratio of 12 (sixteen after the noise attempts
+below), about a tenth of the gate area, and the preamp settles within the idle decision period. The same two samples then ended at -0.13
+and 0.50 mV. The four-finger leg still moves the output by under 0.005 LSB at the first decision
+(`signoff sim signoff/lemixtrim.toml comp_loop` at tt and ss).
+
+## Comparator noise over its budget
+
+The decision-noise budget is 0.15 mV rms with the mixer's share. The comparator's first cut, at
+a 20 uA tail and 68 kohm loads, had 136, 115 and 166 uV of its own noise at tt, ss and ff (the
+comparator bench's .noise estimate, 1 MHz to 10 GHz), most of it from the input pair, whose size
+the 20 fF load budget on each output caps. The first attempt raised the tail to 30 uA with
+45 kohm loads and 0.15 pF low-pass capacitors, which keeps the gain and the time constant: 126,
+109 and 149 uV. The second raised it to 40 uA with 34 kohm and 0.2 pF: 119 uV at tt and 140 uV
+at ff, with the gain at ff down to 10.1 against its floor of 10. The third traded input-pair
+width for switch width at the same input capacitance (switches 2 um, pair 6.5 um): the switches'
+share fell from 58 to 50 uV and the pair's rose, 122 uV in all at tt, so the second attempt was
+kept. With the running mixer's share (about 100 uV at tt, from the noise bench's own output
+noise through the comparator's transfer) the decision noise stays above 150 uV; the row is on
+signoff/pending with its figure. The pair's size is held by the 20 fF budget on each output,
+and the low-pass's time constant by the settling at ss, so closing the budget needs a change of
+plan (a slower strobe or a larger load on the outputs), which was not made here.
+
+## Controller flow that failed under make -j
+
+The controller's flow ran clean on its own (`python3 -m lemixtrim.sar_flow`), but the first
+`make check` stopped it at once with "No rule to make target ... 2_1_floorplan.sdc". `make check`
+runs its configurations with -j3, and the stock flow's make inherited MAKEFLAGS with the
+jobserver, so it ran its floorplan steps out of order. The flow script now drops MAKEFLAGS,
+MFLAGS, MAKELEVEL and MAKEOVERRIDES, so the flow runs as a make of its own with its own
+NUM_CORES; `make -j3 sar-flow` then ran it to the end.
