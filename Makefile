@@ -120,8 +120,10 @@ signoff-blocks:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$' -e '^$(AUTOTRIM)$$'); do \
 		echo "== signoff run -v $$config"; signoff run -v $$config; done
 
+# at a lower priority, so that the macro's rows and faults, the longest chain of make check,
+# take the cores that they can use and the on-chip trim's runs fill the rest
 signoff-autotrim:
-	@echo "== signoff run -v $(AUTOTRIM)"; signoff run -v $(AUTOTRIM)
+	@echo "== signoff run -v $(AUTOTRIM)"; nice -n 10 signoff run -v $(AUTOTRIM)
 
 signoff-macro:
 	@echo "== signoff run -v $(CONFIG)"; signoff run -v $(CONFIG)

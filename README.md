@@ -504,8 +504,8 @@ the 20 fF load budget and its low-pass to the settling at ss (doc/failures.md).
 The whole loop runs in ngspice: the macro on transistors with the controller's RTL in d_cosim
 under Icarus, kit sky130hd buffers at transistor level between the bridges and the pins with
 estimated wire loads, a 50 MHz clock through 50 ohm, the LO running, the RF quiet and 0.5 pF on
-each output. Two fixed-seed mismatch samples a corner, at the corner's own supply and
-temperature, from the same run:
+each output. CI runs two fixed-seed mismatch samples a corner (signoff takes no fewer than two
+for a row over samples), at the corner's own supply and temperature, from the same run:
 
 | Corner | Sample | cA | cB | Final code | Offset after trim (mV) |
 |---|---|---|---|---|---|

@@ -43,6 +43,25 @@ changed since. `make schematic` on the sources of this step took 3 min 12 s of w
 four cores). The committed record is from a later run of the same target (2026-12-26 01:22 UTC),
 after the review's mends had changed two of its sources without changing a figure.
 
+## New benches of the on-chip trim, one run each at tt
+
+Each new bench was run once at tt before it entered CI, beside other runs of this step on the
+8-core machine, so the times are upper bounds of a run alone:
+
+| Bench | Run | Wall time |
+|---|---|---|
+| autotrim (the whole loop, 870 ns) | `signoff sim signoff/autotrim.toml autotrim --corner tt --samples 0 -j 1`, beside four other on-chip trims | 7 min 13 s at 10 ps, 6 min 24 s at 20 ps |
+| comp (the comparator alone) | `signoff sim` of the bench in a scratch configuration with the bias block and the comparator, load 3 to 4 | 55 s |
+| comp_noise (with the noise bench's own run) | `signoff sim signoff/lemixtrim.toml comp_noise --corner tt`, beside two on-chip trims | 2 min 52 s |
+| comp_loop (535 ns of the running macro) | `signoff sim signoff/lemixtrim.toml comp_loop --corner tt`, beside the comparator's runs at three corners | 4 min 12 s |
+| sar (Icarus, 427 cases) | `python3 -m lemixtrim.sar_bench --out /tmp/sar_t` | 0.7 s |
+| sar_reset | `python3 -m lemixtrim.sar_reset --out /tmp/sar_r` | 0.3 s |
+| sar_flow (the stock flow, two cores) | `python3 -m lemixtrim.sar_flow` | 1 min 42 s |
+
+The comparator's benches ran from signoff/lemixtrim.toml while they were designed and moved to
+signoff/autotrim.toml before the CI run, so that they run beside the macro's rows instead of
+after them; the on-chip trim's bench comes first in that file, because its runs are the longest.
+
 ## The on-chip trim's transient at a 20 ps maximum step
 
 An on-chip trim simulates 870 ns of the running macro with the controller in co-simulation, and

@@ -301,9 +301,9 @@ The loop runs in `signoff run signoff/autotrim.toml`: the macro on transistors (
 |---|---|---|---|---|---|
 | Output offset after the on-chip trim, two fixed-seed mismatch samples at each corner's own supply and temperature (mV), worst of 2 samples | at most 2 | 0.490 | 0.651 | 0.489 | met |
 | Clocks of one on-chip calibration, from CEN rising to done, worst of 2 samples | 43 to 43 | 43.0 | 43.0 | 43.0 | met |
-| Trim comparator's own offset, half the difference of its trip points with the inputs straight and exchanged, each mismatch sample (mV), worst of 5 samples | -15 to 15 | -4.33 to 6.72 | -5.01 to 6.88 | -3.18 to 6.29 | met |
-| Trim comparator's offset spread, a quarter of the 15 mV that the DAC's span leaves it (mV), sigma of 5 samples | at most 3.75 | 3.97 | 4.34 | 3.45 | open, pending |
-| Mean of the comparator's two trip points, the offset left after the exchange, each mismatch sample (mV), worst of 5 samples | -0.1 to 0.1 | -0.00153 to 0 | 0 to 0.00153 | 0 to 0.00153 | met |
+| Trim comparator's own offset, half the difference of its trip points with the inputs straight and exchanged, each mismatch sample (mV), worst of 5 samples | -15 to 15 | -4.33 to 6.72 |  |  | met |
+| Trim comparator's offset spread, a quarter of the 15 mV that the DAC's span leaves it (mV), sigma of 5 samples | at most 3.75 | 3.97 |  |  | open, pending |
+| Mean of the comparator's two trip points, the offset left after the exchange, each mismatch sample (mV), worst of 5 samples | -0.1 to 0.1 | -0.00153 to 0 |  |  | met |
 | Trim comparator's decision delay from the strobe at 0.5 mV past its trip point, within half the 10 ns strobe (ns) | at most 5 |  | 1.46 |  | met |
 | Trim comparator's supply current with CEN high (uA) | at most 60 | 43.2 | 43.3 | 43.5 | met |
 | Trim comparator's supply current with CEN low, leakage only (uA) | at most 1 | 0.0167 | 0.0123 | 0.439 | met |
