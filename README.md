@@ -472,7 +472,9 @@ into a cascoded NMOS preamp with a gain of 10 to 14, low-passes the preamp's out
 9.4 ns, and decides in a StrongARM latch whose SR latch holds COMP until the next strobe. Its
 40 uA tail comes from a leg of its own on the bias block's mirror gate PD, switched at its drain,
 so the DAC's NDAC node never sees it. From `signoff run signoff/autotrim.toml` (2026-12-26, the
-comparator from its schematic, the rest extracted):
+comparator from its schematic, the rest extracted; the mismatch set of 5 samples ran at every
+corner in that run and in the clean-clone CI run of commit 6258db8, with the same figures, and
+CI now runs it at tt alone):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -633,6 +635,17 @@ row. doc/ci_time.md shares the 409 s out among the changes. After the review's m
 changed no figure, `.ci/run` on a clean clone of commit 7f23597 with an empty HOME took
 13 min 8 s (`make check` 788 s), with the same verdicts, every fault caught and the datasheet's
 text unchanged against its regenerated copy.
+
+The on-chip trim added the comparator to every macro run and signoff/autotrim.toml beside the
+macro's configuration. `.ci/run` on a clean clone of commit 6258db8 with an empty HOME was green
+but took 34 min 39 s (`make check` 2079 s), because the on-chip runs took cores from the macro's
+chain of rows and faults for the whole run (doc/failures.md). With the comparator's mismatch
+set at tt in CI and the on-chip trim's configuration at a lower priority, `.ci/run` on a clean
+clone of commit 2384f1d with an empty HOME took 24 min 2 s on the 8-core machine (`make check`
+1442 s; the macro's rows 794 s and its faults 289 s, signoff/autotrim.toml 1407 s beside them).
+signoff/core.toml, bias.toml, dac.toml and lemixtrim.toml ended in SIGNOFF PASS and
+signoff/autotrim.toml in SIGNOFF OPEN with only its two pending rows failing, every fault was
+caught, and the datasheet's text matched its regenerated copy.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -91,6 +91,11 @@ and ended at the same code with offsets of 0.1316 and 0.1275 mV.
 | before, clean clone, empty HOME, 8 cores | c1ba4ea | 21 min 16 s | 1276 s | 1080 s (run of d549d51) | 190 s (run of d549d51) |
 | after, clean clone, empty HOME, 8 cores | 67fdb1a | 14 min 27 s | 867 s | 629 s | 204 s |
 | after the review's mends, the same | 7f23597 | 13 min 8 s | 788 s | 560 s | 194 s |
+| on-chip trim, the same | 6258db8 | 34 min 39 s | 2079 s | 1787 s | 254 s |
+| on-chip trim, comparator's mismatch set at tt, its configuration at nice 10 | 2384f1d | 24 min 2 s | 1442 s | 794 s | 289 s |
+
+In the two on-chip trim runs signoff/autotrim.toml ran beside the macro's configuration and took
+1857 s and 1407 s; both runs were green, the first past the 30-minute aim (doc/failures.md).
 
 The issue that asked for these savings also reports 30 min 32 s for the clean-clone run before
 them on another machine; that run was not repeated here. Both runs in the table ended green with

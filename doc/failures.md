@@ -289,3 +289,16 @@ runs its configurations with -j3, and the stock flow's make inherited MAKEFLAGS 
 jobserver, so it ran its floorplan steps out of order. The flow script now drops MAKEFLAGS,
 MFLAGS, MAKELEVEL and MAKEOVERRIDES, so the flow runs as a make of its own with its own
 NUM_CORES; `make -j3 sar-flow` then ran it to the end.
+
+## CI past 30 minutes with the on-chip trim
+
+The first clean-clone CI run of the on-chip trim (commit 6258db8) was green but took 34 min
+39 s: the rows of signoff/lemixtrim.toml took 1787 s and its faults 254 s, and
+signoff/autotrim.toml 1857 s beside them. Every macro run now simulates the comparator's devices
+too, and the on-chip trim's configuration (six 870 ns loops, the comparator's 18 runs, its
+noise and loop benches and the controller's flow) took cores from the macro's rows for the whole
+run, so the macro's chain of rows and faults, the longest in `make check`, stretched from 12.5 to
+34 minutes. The comparator's mismatch set now runs at tt alone in CI (its runs at every corner
+are recorded), and `make check` runs the on-chip trim's configuration at a lower priority (nice
+10), so the macro's chain takes the cores that it can use and the on-chip runs fill the rest.
+The clean-clone run of commit 2384f1d then took 24 min 2 s, with the macro's rows in 794 s.
