@@ -6,13 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lemixtrim.command import ROOT, TOP, bench_main
+from lemixtrim.command import ROOT, TOP, bench_main, corner_vdd, kit_cell_library
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import Session, SimulationError
 
 RTL = (ROOT / "rtl" / "lemixtrim_sar.sv", ROOT / "bench" / "sar_cosim.sv")
 FIXTURE = ROOT / "bench" / "autotrim_fixture.spice"
-CELL_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_1")
 
 BITS = 6
@@ -134,13 +133,9 @@ def result_figures(values, vdd, bits=BITS):
     }
 
 
-def run(header, netlist, folder, vdd, top=TOP, ngspice="ngspice", pdk_root=None):
+def run(header, netlist, folder, vdd, library, top=TOP, ngspice="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    library = pdk_root / CELL_LIBRARY
-    if not library.is_file():
-        raise BenchError(f"no standard-cell netlist at {library}; is PDK_ROOT set?")
     cells = folder / "kit_cells.spice"
     cells.write_text(kit_cells(library))
     controller = compile_controller(folder)
@@ -186,12 +181,9 @@ def main(argv=None, environ=None):
     )
 
     def simulate(header, netlist, folder, args):
-        vdd = environ.get("SIGNOFF_VDD")
-        if not vdd:
-            raise MeasurementError("SIGNOFF_VDD is not set")
         try:
-            return run(header, netlist, folder, float(vdd), top=args.top,
-                       pdk_root=environ.get("PDK_ROOT"))
+            return run(header, netlist, folder, corner_vdd(environ), kit_cell_library(environ),
+                       top=args.top)
         except BenchError as error:
             raise MeasurementError(str(error)) from None
 

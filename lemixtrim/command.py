@@ -10,12 +10,35 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "netlist" / "lemixtrim.spice"
 FIXTURE = ROOT / "bench" / "fixture.spice"
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+KIT_CELLS = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 def format_figure(value):
     if isinstance(value, int):
         return str(value)
     return f"{value:.6g}"
+
+
+def corner_vdd(environ):
+    """The supply of the corner that signoff runs, in volts."""
+    text = environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+
+
+def kit_cell_library(environ):
+    """The kit's sky130hd cells at transistor level."""
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's sky130hd cells are not found")
+    path = Path(root) / KIT_CELLS
+    if not path.is_file():
+        raise MeasurementError(f"no such file: {path}")
+    return path
 
 
 def bench_main(parser, simulate, argv=None, environ=None):

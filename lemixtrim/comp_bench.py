@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lemixtrim import noise_bench
-from lemixtrim.command import ROOT, bench_main
+from lemixtrim.command import ROOT, bench_main, kit_cell_library
 from lemixtrim.model import ModelError
 from lemixtrim.model_bench import BenchError
 from lemixtrim.noise_post import NoiseError
@@ -20,7 +20,6 @@ from lemixtrim.tones import bandwidth, read_wrdata
 
 FIXTURE = ROOT / "bench" / "comp_fixture.spice"
 CELL = "lemixtrim_comp"
-READER_CELLS = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 # the mixer's output dc, from the operating point of the mixer bench's deck
 OUTPUT_DC_V = {"tt": 1.36, "ss": 1.14, "ff": 1.59}
@@ -309,16 +308,6 @@ def noise_shares(totals, groups, dut="xdut", bias="xbias", sources=SOURCE_RESIST
 
 
 # deck and runs
-
-def reader_cells(environ):
-    root = environ.get("PDK_ROOT")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set, so the kit's sky130hd cells are not found")
-    path = Path(root) / READER_CELLS
-    if not path.is_file():
-        raise MeasurementError(f"no such file: {path}")
-    return path
-
 
 def build_deck(header, netlist, cells, output_dc, fixture=FIXTURE):
     """The comparator and the bias block in the bench fixture; the header sets vdd."""
@@ -614,10 +603,10 @@ def main(argv=None, environ=None):
         try:
             if args.decision_noise:
                 return decision_noise(header, netlist, folder, environ.get("SIGNOFF_CORNER", ""),
-                                      reader_cells(environ), args.top,
+                                      kit_cell_library(environ), args.top,
                                       float(environ.get("SIGNOFF_TEMP", "27")))
             return run(header, netlist, folder, environ.get("SIGNOFF_CORNER", ""),
-                       reader_cells(environ))
+                       kit_cell_library(environ))
         except (RecordError, ModelError, BenchError, NoiseError) as error:
             raise MeasurementError(str(error)) from None
 

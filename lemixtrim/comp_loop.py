@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from lemixtrim.command import TOP, bench_main
+from lemixtrim.command import TOP, bench_main, corner_vdd
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import Session
 
@@ -152,10 +152,7 @@ def main(argv=None, environ=None):
     )
 
     def simulate(header, netlist, folder, args):
-        vdd = environ.get("SIGNOFF_VDD")
-        if not vdd:
-            raise MeasurementError("SIGNOFF_VDD is not set")
-        return run(header, netlist, folder, float(vdd), top=args.top)
+        return run(header, netlist, folder, corner_vdd(environ), top=args.top)
 
     return bench_main(parser, simulate, argv, environ)
 

@@ -126,3 +126,21 @@ def test_a_missing_or_garbled_log_is_a_recorded_failure(tmp_path, monkeypatch):
     log.write_text("code = 31\nclocks = 43\noffset_after_mv = nope\n")
     values, failure = autotrim_runs.outcome("out", 3)
     assert values is None and "not a number" in failure
+
+
+# the corner's supply and the kit's cells, from signoff's environment
+
+def test_corner_supply_and_kit_cells_fail_when_missing(tmp_path):
+    from lemixtrim.command import KIT_CELLS, corner_vdd, kit_cell_library
+    assert corner_vdd({"SIGNOFF_VDD": "1.62"}) == 1.62
+    for environ in ({}, {"SIGNOFF_VDD": ""}, {"SIGNOFF_VDD": "1v62"}):
+        with pytest.raises(MeasurementError):
+            corner_vdd(environ)
+    library = tmp_path / KIT_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(CELLS)
+    assert kit_cell_library({"PDK_ROOT": str(tmp_path)}) == library
+    with pytest.raises(MeasurementError):
+        kit_cell_library({})
+    with pytest.raises(MeasurementError):
+        kit_cell_library({"PDK_ROOT": str(tmp_path / "nokit")})
