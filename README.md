@@ -645,7 +645,13 @@ clone of commit 2384f1d with an empty HOME took 24 min 2 s on the 8-core machine
 1442 s; the macro's rows 794 s and its faults 289 s, signoff/autotrim.toml 1407 s beside them).
 signoff/core.toml, bias.toml, dac.toml and lemixtrim.toml ended in SIGNOFF PASS and
 signoff/autotrim.toml in SIGNOFF OPEN with only its two pending rows failing, every fault was
-caught, and the datasheet's text matched its regenerated copy.
+caught, and the datasheet's text matched its regenerated copy. After a review's mend (one helper
+for the corner's supply and the kit's cell library, commit a587970), `.ci/run` on a clean clone
+took 25 min 24 s with the same verdicts and every fault caught, but its datasheet check failed:
+the mend changed lemixtrim/command.py, one of the schematic record's sources, and the datasheet
+lists those that changed. The datasheet was regenerated in commit 653d466, and `make
+datasheet-check pending` on that clone's build, pulled to 653d466, then matched; `.ci/run` was
+not run again whole on 653d466.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and
