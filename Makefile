@@ -6,11 +6,12 @@ TEMP ?=
 SEED ?= 1
 PYTHON ?= python3
 DEPS := build/deps.stamp
-BLOCKS := core bias dac
-GDS := $(BLOCKS:%=build/lemixtrim_%.gds)
+BLOCKS := core bias dac comp
+GDS := $(BLOCKS:%=build/lemixtrim_%.gds) build/lemixtrim.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps arguments signoff-blocks signoff-macro signoff-autotrim sim op trim trim-all drift noise noise-check model \
-	crossings dac gds layout layout-png test signoff schematic datasheet datasheet-check im2 check pending \
+	crossings dac gds lef layout layout-png test signoff schematic datasheet datasheet-check im2 check pending \
 	autotrim autotrim-all sar sar-flow
 
 # pinned python packages, installed once for every target that runs python
@@ -78,11 +79,26 @@ build/lemixtrim_core.gds: layout/core.py $(wildcard layout/row_*.py) layout/part
 build/lemixtrim_%.gds: layout/%.py layout/parts.py $(DEPS)
 	$(PYTHON) layout/$*.py $@
 
+# the whole macro over its four blocks
+build/lemixtrim.gds: layout/macro.py layout/parts.py $(BLOCKS:%=build/lemixtrim_%.gds) $(DEPS)
+	$(PYTHON) layout/macro.py $@
+
+# the macro's abstract, written by magic from the gds: pins, and the rest as obstructions
+build/lemixtrim.lef: build/lemixtrim.gds layout/lef.tcl
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/lef.tcl > lef.log 2>&1 \
+		|| { tail -20 lef.log >&2; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
+
+lef: build/lemixtrim.lef
+
 # always redrawn, so a patched script in a fault's copy reaches its gds
 gds: $(DEPS)
 	$(PYTHON) layout/core.py build/lemixtrim_core.gds
 	$(PYTHON) layout/bias.py build/lemixtrim_bias.gds
 	$(PYTHON) layout/dac.py build/lemixtrim_dac.gds
+	$(PYTHON) layout/comp.py build/lemixtrim_comp.gds
+	$(PYTHON) layout/macro.py build/lemixtrim.gds
+	$(MAKE) --no-print-directory -B build/lemixtrim.lef
 
 # every configuration of kind analog: drc, lvs, extraction and the block's own bench
 layout: gds
@@ -92,6 +108,7 @@ layout: gds
 layout-png: gds
 	@set -e; for block in $(BLOCKS); do \
 		$(PYTHON) layout/picture.py build/lemixtrim_$$block.gds doc/layout_$$block.png; done
+	$(PYTHON) layout/picture.py build/lemixtrim.gds doc/layout_macro.png
 
 # the schematic column of the datasheet, outside ci: every bench again on the blocks'
 # schematics, written into the committed record that the datasheet reads
@@ -100,9 +117,28 @@ schematic: $(GDS)
 	signoff sim $(CONFIG) mixer op trim drift noise dac model --schematic --out build/schematic
 	$(PYTHON) -m lemixtrim.schematic_record --sources build/schematic-sources.txt --run build/schematic --out results/schematic.csv
 
-# written from the reports of the last signoff runs, never from typed figures
-datasheet: $(DEPS)
+# written from the reports of the last signoff runs, never from typed figures; a report,
+# record, abstract or picture that it reads is made first only where it is missing
+DATASHEET_PICTURES := $(foreach part,macro $(BLOCKS),doc/layout_$(part).png)
+DATASHEET_INPUTS := $(foreach run,lemixtrim core bias dac comp macro autotrim,build/signoff/$(run)/report.json) \
+	build/lemixtrim.lef results/trim_all.csv results/schematic.csv $(DATASHEET_PICTURES)
+
+datasheet: $(DEPS) $(filter-out $(wildcard $(DATASHEET_INPUTS)),$(DATASHEET_INPUTS))
 	$(PYTHON) -m lemixtrim.datasheet --build build --out doc
+
+build/signoff/%/report.json: $(GDS)
+	signoff run signoff/$*.toml
+
+build/signoff/macro/report.json: build/lemixtrim.lef
+
+results/trim_all.csv:
+	$(MAKE) --no-print-directory trim-all
+
+results/schematic.csv:
+	$(MAKE) --no-print-directory schematic
+
+$(DATASHEET_PICTURES) &:
+	$(MAKE) --no-print-directory layout-png
 
 datasheet-check: $(DEPS)
 	$(PYTHON) -m lemixtrim.datasheet --build build --out build/datasheet-check --no-plots

@@ -1,9 +1,5 @@
 lemixtrim mixer
 .include ../netlist/lemixtrim.spice
-.include ../netlist/lemixtrim_core.spice
-.include ../netlist/lemixtrim_bias.spice
-.include ../netlist/lemixtrim_dac.spice
-.include ../netlist/lemixtrim_comp.spice
 .param rf_amp=5m lo_amp=0.3 flo=2.4g
 .param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 .include fixture.spice

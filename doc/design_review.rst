@@ -180,9 +180,14 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - With the top cell drawn, benches that open the macro could simulate schematic leaves.
      - medium
      - One ``signoff sim`` of the noise and mixer benches settles what signoff hands each bench.
-     - Covered by the top-level step. In this step every leaf is listed with its layout and the
-       notes of ``signoff run signoff/lemixtrim.toml`` name no block as simulated from its
-       netlist.
+     - ``signoff sim signoff/lemixtrim.toml mixer --corner tt`` and ``noise --corner tt`` with
+       lemixtrim and its four blocks all listed with their layouts: signoff handed the mixer bench
+       the flat extraction of lemixtrim alone and the noise bench that extraction and each block's
+       own, and both runs' notes read "Configured netlists", which signoff writes only when no
+       cell is simulated from its schematic. The command benches take the macro from the netlist
+       that signoff hands them and open that flat extraction, never the project's top netlist,
+       which includes the blocks' schematics (tests/test_model.py and tests/test_devices.py); the
+       notes of ``signoff run signoff/lemixtrim.toml`` name no block as simulated from its netlist.
    * - 18
      - The on-chip trim bench drove the macro's pins straight from d_cosim bridges.
      - low
@@ -262,7 +267,9 @@ and 18 of round 3), and the top-level step 24.
      - The three landed blocks alone take 0.0248 mm2, past 0.02 mm2 for the whole macro.
      - medium
      - The macro's area becomes a figure of signoff/macro.toml with a target of 0.025 mm2.
-     - Covered by the top-level step: the area figure of signoff/macro.toml.
+     - The row macro_area of signoff/macro.toml (the bounding box of lemixtrim, at most 25,000
+       um2) in ``signoff run signoff/macro.toml``, and the README's table of recoveries (the core's
+       new floorplan and the bias block's coupling capacitors over its devices).
    * - 25
      - CI took 30.5 min on a clean clone on one machine before the on-chip trim, with no saving
        named.

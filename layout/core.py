@@ -6,35 +6,25 @@ import row_gm
 import row_load
 import row_quad
 import row_tails
-from parts import LAYER, box, label, ptap, via, write_block
+from parts import LAYER, box, label, via, write_block
 
-# bottom up, current flowing from vss to vdd
-ROWS = (row_tails, row_gm, row_quad, row_load)
-RING = 0.5
-RING_GAP = 0.3
-
-# met3 risers between the rows, each from a pin of one row to a pin of the row above:
-# (lower row, net, pin index), (upper row, net, pin index), x span. the gm row carries sp and
-# sn on crossed bars, so sp lands on its left lower bar and its right upper bar
+# met3 risers between the rows, each through the pins that it lands on, as (row, net, index of
+# the pin), over an x span. both pairs of tail sub-rows carry their own SP and SN bars, and the
+# gm row carries sp and sn on crossed bars, so sp lands on its left lower bar and its right
+# upper bar. IOP and ION rise straight from the gm row's drain pins to the quad's sources, as
+# narrow as one via2 allows
 RISERS = [
-    (("tails", "SP", 0), ("gm", "SP", 0), (-14.5, -13.5)),
-    (("tails", "SP", 0), ("gm", "SP", 0), (-6.5, -5.5)),
-    (("tails", "SP", 0), ("gm", "SP", 1), (5.5, 6.5)),
-    (("tails", "SP", 0), ("gm", "SP", 1), (13.5, 14.5)),
-    (("tails", "SN", 0), ("gm", "SN", 1), (-18.5, -17.5)),
-    (("tails", "SN", 0), ("gm", "SN", 1), (-10.5, -9.5)),
-    (("tails", "SN", 0), ("gm", "SN", 0), (9.5, 10.5)),
-    (("tails", "SN", 0), ("gm", "SN", 0), (17.5, 18.5)),
-    (("gm", "IOP", 0), ("quad", "IOP", 0), (-1.25, -0.65)),
-    (("gm", "ION", 0), ("quad", "ION", 0), (0.65, 1.25)),
-    (("quad", "OUTP", 0), ("load", "OUTP", 0), (-1.34, -0.34)),
-    (("quad", "OUTN", 0), ("load", "OUTN", 0), (0.34, 1.34)),
+    ((("tails", "SP", 0), ("tails", "SP", 1), ("gm", "SP", 0)), (-14.0, -13.0)),
+    ((("tails", "SP", 0), ("tails", "SP", 1), ("gm", "SP", 0)), (-6.5, -5.5)),
+    ((("tails", "SP", 0), ("tails", "SP", 1), ("gm", "SP", 1)), (2.0, 3.0)),
+    ((("tails", "SP", 0), ("tails", "SP", 1), ("gm", "SP", 1)), (9.5, 10.5)),
+    ((("tails", "SN", 0), ("tails", "SN", 1), ("gm", "SN", 1)), (-10.5, -9.5)),
+    ((("tails", "SN", 0), ("tails", "SN", 1), ("gm", "SN", 1)), (-3.0, -2.0)),
+    ((("tails", "SN", 0), ("tails", "SN", 1), ("gm", "SN", 0)), (5.5, 6.5)),
+    ((("tails", "SN", 0), ("tails", "SN", 1), ("gm", "SN", 0)), (13.0, 14.0)),
+    ((("gm", "IOP", 0), ("quad", "IOP", 0)), (-1.4, -1.0)),
+    ((("gm", "ION", 0), ("quad", "ION", 0)), (1.0, 1.4)),
 ]
-
-# ports on the rows' met2 pins: (net, row, index of the pin)
-PORTS = [("NBIAS", "tails", 0), ("GRFP", "gm", 0), ("GRFN", "gm", 0), ("GLOP", "quad", 0),
-         ("GLON", "quad", 0), ("OUTP", "load", 0), ("OUTN", "load", 0), ("VCMO", "load", 0),
-         ("VDD", "load", 0)]
 
 
 def row_height(cell):
@@ -51,62 +41,63 @@ def shifted(rectangle, dy):
     return (x0, y0 + dy, x1, y1 + dy)
 
 
-def riser(cell, x_span, lower, upper):
+def riser(cell, x_span, pins):
     x0, x1 = x_span
-    for pin in (lower, upper):
+    for pin in pins:
         if pin[0] > x0 or pin[2] < x1:
             raise SystemExit(f"core: riser {x_span} is off the pin {pin}")
         via(cell, "via2", x0, pin[1], x1, pin[3])
-    box(cell, "met3", x0, lower[1], x1, upper[3])
+    box(cell, "met3", x0, min(pin[1] for pin in pins), x1, max(pin[3] for pin in pins))
+
+
+def place(core, cell, row_pins, y):
+    core.add(gdstk.Reference(cell, (0, y)))
+    return {net: [shifted(pin, y) for pin in rectangles] for net, rectangles in row_pins.items()}
 
 
 def draw(library):
     core = library.new_cell("lemixtrim_core")
     pins = {}
-    base = {}
-    rows = []
+    cells = []
+
+    # tails, gm row and quad stacked on their tap strips, loads on the quad's flanks
     y = 0.0
-    for module in ROWS:
-        name = module.__name__.split("_", 1)[1]
+    for name, module in (("tails", row_tails), ("gm", row_gm), ("quad", row_quad)):
         cell, row_pins = module.draw(library)
-        core.add(gdstk.Reference(cell, (0, y)))
-        pins[name] = {net: [shifted(pin, y) for pin in rectangles]
-                      for net, rectangles in row_pins.items()}
-        base[name] = y
-        rows.append(cell)
+        pins[name] = place(core, cell, row_pins, y)
+        cells.append(cell)
+        base = y
         y += row_height(cell)
+    half = row_tails.HALF
+    bars = {net: (pins["quad"][net][0][1] - base, pins["quad"][net][0][3] - base)
+            for net in ("OUTN", "OUTP", "VCMO", "VDD")}
+    cell, row_pins = row_load.draw(library, bars, row_quad.RING_OUT, half)
+    pins["load"] = place(core, cell, row_pins, base)
+    cells.append(cell)
     core.flatten()
-    for cell in rows:
+    for cell in cells:
         library.remove(cell)
 
     # risers between the rows
-    for (lower, lower_net, lower_index), (upper, upper_net, upper_index), x_span in RISERS:
-        riser(core, x_span, pins[lower][lower_net][lower_index],
-              pins[upper][upper_net][upper_index])
+    for landings, x_span in RISERS:
+        riser(core, x_span, [pins[row][net][index] for row, net, index in landings])
 
-    # tap ring round the nmos rows, stepped in from the tails' width to the gm row's
-    wide = max(abs(pin[0]) for pin in pins["tails"]["NBIAS"]) + RING_GAP
-    narrow = max(abs(pin[0]) for pin in pins["gm"]["GRFP"]) + RING_GAP
-    step = base["gm"]
-    quad_top = base["load"]
-    ptap(core, -wide - RING, 0, wide + RING, RING)
-    ptap(core, -wide - RING, step - RING, wide + RING, step)
-    ptap(core, -narrow - RING, quad_top - RING, narrow + RING, quad_top)
-    for half, y0, y1 in ((wide, 0, step), (narrow, step - RING, quad_top)):
-        for x0 in (-half - RING, half):
-            # contacts stop short of the corners, where the strips' own arrays would collide
-            ptap(core, x0, y0 + RING + 0.2, x0 + RING, y1 - RING - 0.2)
-            for layer in ("tap", "li", "met1"):
-                box(core, layer, x0, y0, x0 + RING, y1)
-            # the implant closes the gap to the rows' own strips
-            inner = x0 + RING + RING_GAP if x0 < 0 else x0 - RING_GAP
-            box(core, "psdm", x0 + (RING if x0 > 0 else 0), y0, inner, y1)
+    # gate pins out to the core's sides in met2, LO under the loads
+    for net, side in (("GRFP", -1), ("GRFN", 1), ("GLOP", -1), ("GLON", 1)):
+        row = "gm" if net.startswith("GRF") else "quad"
+        x0, y0, x1, y1 = pins[row][net][0]
+        outer = side * half
+        box(core, "met2", min(x0, outer), y0, max(x1, outer), y1)
+        label(core, net, "met2", outer - side * 0.5, (y0 + y1) / 2)
 
-    # ports, labelled on the rows' pins
-    for net, row, index in PORTS:
-        x0, y0, x1, y1 = pins[row][net][index]
-        label(core, net, "met2", (x0 + x1) / 2, (y0 + y1) / 2)
-    label(core, "VSS", "met1", -wide - RING / 2, step / 2)
+    # ports
+    x0, y0, x1, y1 = pins["tails"]["NBIAS"][0]
+    label(core, "NBIAS", "met2", (x0 + x1) / 2, (y0 + y1) / 2)
+    for net in ("OUTP", "OUTN", "VCMO", "VDD"):
+        x0, y0, x1, y1 = pins["load"][net][0]
+        label(core, net, "met2", 0, (y0 + y1) / 2)
+    x0, y0, x1, y1 = pins["quad"]["VSS"][0]
+    label(core, "VSS", "met1", (x0 + x1) / 2, (y0 + y1) / 2)
     return core
 
 

@@ -2,18 +2,17 @@ import sys
 
 import gdstk
 
-from parts import (TAP, IMPLANT_OVER_DIFF, box, centre, cuts, gate_bar, label, mos, mos_width, ptap, resistor,
-                   snap, via)
+from parts import (LAYER, TAP, IMPLANT_OVER_DIFF, box, centre, cuts, gate_bar, label, mos, mos_width, ptap,
+                   resistor, snap, via)
 
 FINGER = 3.2
 LENGTH = 0.15
 DIFF_SPACE = 0.27
 TRACK = 0.26
 GATE_GAP = 0.3
-DRAIN_GAP = 0.14
 PIN_CLEAR = 0.3
 
-# met2 tracks and bars, bottom to top
+# met2 bars and tracks under the fingers, bottom to top
 LOWER_BAR = (0.7, 1.3)
 UPPER_BAR = (1.6, 2.2)
 BOTTOM_OUTER = (UPPER_BAR[1] + PIN_CLEAR, UPPER_BAR[1] + PIN_CLEAR + TRACK)
@@ -21,28 +20,69 @@ BOTTOM_INNER = (BOTTOM_OUTER[1] + GATE_GAP, BOTTOM_OUTER[1] + GATE_GAP + TRACK)
 BOTTOM_BAR_Y = (BOTTOM_INNER[0] + BOTTOM_INNER[1]) / 2 - 0.165
 DIFF_Y0 = BOTTOM_BAR_Y + 0.46
 DIFF_Y1 = DIFF_Y0 + FINGER
-TOP_BAR_Y = DIFF_Y1 + 0.13
-TOP_INNER = (TOP_BAR_Y + 0.035, TOP_BAR_Y + 0.035 + TRACK)
-TOP_OUTER = (TOP_INNER[1] + GATE_GAP, TOP_INNER[1] + GATE_GAP + TRACK)
-DRAIN_LOWER = (TOP_OUTER[1] + DRAIN_GAP, TOP_OUTER[1] + DRAIN_GAP + TRACK)
-PIN_BAND = (DRAIN_LOWER[1] + PIN_CLEAR, DRAIN_LOWER[1] + PIN_CLEAR + 0.6)
-DRAIN_UPPER = (PIN_BAND[0], PIN_BAND[0] + TRACK)
-HEIGHT = PIN_BAND[1] + TAP
 
-# degeneration segments
+# drain tracks just over the gate ends, a micron apart so that IOP and ION see little of each
+# other, with IOP's bridge between them; the upper one keeps clear of the strip for the same reason
+DRAIN_LOWER = (DIFF_Y1 + 0.2, DIFF_Y1 + 0.2 + TRACK)
+BRIDGE = (DRAIN_LOWER[1] + 0.4, DRAIN_LOWER[1] + 0.72)
+DRAIN_UPPER = (BRIDGE[1] + 0.28, BRIDGE[1] + 0.28 + TRACK)
+STRIP_CLEAR = 0.6
+HEIGHT = DRAIN_UPPER[1] + STRIP_CLEAR + TAP
+
+# drains carry met1 only over this much of the finger's top and sources over the lower half,
+# to keep the two apart
+DRAIN_METAL = 0.5
+SOURCE_METAL = FINGER / 2
+
+# drain pins on the axis, where the tracks change places
+PIN_X = 1.2
+PIN_HALF = 0.25
+CROSS_X = 2.1
+
+# degeneration segments, two on each flank
 RES_WIDTH = 2.85
 RES_LENGTH = 1.74
 RES_SPACE = 0.3
-RES_MIDDLE_GAP = 1.84
 
 # Magic keeps a poly resistor 0.48 um from any tap and 0.525 um from n+ diffusion (poly.9, rpm.3)
 RES_Y0 = 0.98
 RES_TO_DIFF = 0.58
+STRAP_TOP = 6.7
 
-# groups from the resistors outwards, A = M1 and B = M2, in two-finger units
+# groups from the axis outwards in fingers, A = M1 (IOP, GRFP, SP) and B = M2 (ION, GRFN, SN)
+INNER = 0.9
 GROUPS = [("dummy", 1), ("B", 2), ("A", 4), ("B", 4), ("A", 4), ("B", 4), ("A", 2), ("dummy", 1)]
-NETS = {"A": {"drain": "IOP", "gate": "GRFP", "source": "SP"},
-        "B": {"drain": "ION", "gate": "GRFN", "source": "SN"}}
+PIN_WIDTH = 1.0
+EDGE_CLEAR = 0.5
+STRIP_JOIN = 0.5
+
+
+def trimmed_mos(cell, x0, y0, width, length, fingers, spans):
+    """mos, with the met1 of some columns kept only over parts of the finger.
+
+    spans maps a column's index to the (bottom, top) pieces of its met1, measured up from y0.
+    Such a column reaches the rest of its contacts through li alone, which keeps its metal away
+    from the columns of the other terminal beside it.
+    """
+    scratch = gdstk.Cell("scratch")
+    device = mos(scratch, x0, y0, width, length, fingers)
+    trimmed = {device["columns"][index]: pieces for index, pieces in spans.items()}
+    for polygon in scratch.polygons:
+        (left, bottom), (right, top) = polygon.bounding_box()
+        layer = (polygon.layer, polygon.datatype)
+        pieces = next((pieces for x, pieces in trimmed.items() if abs((left + right) / 2 - x) < 0.01),
+                      None)
+        if pieces is not None and layer == LAYER["met1"]:
+            continue
+        # an mcon stays only where its piece of met1 covers it with the 0.06 um that ends need
+        if pieces is not None and layer == LAYER["mcon"] and not any(
+                y0 + low + 0.06 <= bottom and top <= y0 + high - 0.06 for low, high in pieces):
+            continue
+        cell.add(polygon)
+    for x, pieces in trimmed.items():
+        for low, high in pieces:
+            box(cell, "met1", x - 0.115, y0 + low, x + 0.115, y0 + high)
+    return device
 
 
 def via_cut(cell, x, y):
@@ -84,20 +124,24 @@ def crossover(cell, lower, upper):
 
 def draw_half(cell, side, reach):
     """One side of the array, x mirrored by side (-1 left, +1 right), with A and B swapping
-    tracks from one side to the other. Returns the outer edge."""
+    tracks from one side to the other. Returns the outer edge of the diffusion."""
     own, other = ("A", "B") if side < 0 else ("B", "A")
     drain_track = {own: DRAIN_UPPER, other: DRAIN_LOWER}
     source_bar = {own: LOWER_BAR, other: UPPER_BAR}
-    top_track = {own: TOP_INNER, other: TOP_OUTER}
     bottom_track = {own: BOTTOM_OUTER, other: BOTTOM_INNER}
 
-    inner = RES_MIDDLE_GAP / 2 + 2 * RES_WIDTH + RES_SPACE + RES_TO_DIFF
+    inner = INNER
     spans = []
     for kind, fingers in GROUPS:
         width = mos_width(fingers, LENGTH)
         x0 = inner if side > 0 else -inner - width
         inner += width + DIFF_SPACE
-        device = mos(cell, x0, DIFF_Y0, FINGER, LENGTH, fingers)
+        if kind == "dummy":
+            device = mos(cell, x0, DIFF_Y0, FINGER, LENGTH, fingers)
+        else:
+            metal = {index: [(FINGER - DRAIN_METAL, FINGER)] if index % 2 else [(0, SOURCE_METAL)]
+                     for index in range(fingers + 1)}
+            device = trimmed_mos(cell, x0, DIFF_Y0, FINGER, LENGTH, fingers, metal)
         spans.append((kind, x0, device["x1"]))
         columns = device["columns"]
         gate_bar(cell, x0, device["x1"], BOTTOM_BAR_Y)
@@ -108,12 +152,8 @@ def draw_half(cell, side, reach):
                 box(cell, "li", x - 0.085, TAP - 0.05, x + 0.085, DIFF_Y0)
             continue
 
-        nets = NETS[kind]
-        gate_bar(cell, x0, device["x1"], TOP_BAR_Y)
         sources, drains = columns[0::2], columns[1::2]
-
         for x in sources:
-            gate_tap(cell, x, TOP_BAR_Y, top_track[kind])
             bar = source_bar[kind]
             box(cell, "met1", x - 0.13, bar[0] - 0.02, x + 0.13, DIFF_Y0)
             via_column(cell, x, bar)
@@ -133,10 +173,6 @@ def draw_half(cell, side, reach):
     box(cell, "nsdm", low - IMPLANT_OVER_DIFF, DIFF_Y0 - IMPLANT_OVER_DIFF,
         high + IMPLANT_OVER_DIFF, DIFF_Y1 + IMPLANT_OVER_DIFF)
     box(cell, "npc", low - 0.02, BOTTOM_BAR_Y - 0.02, high + 0.02, BOTTOM_BAR_Y + 0.35)
-    units = [span for span in spans if span[0] != "dummy"]
-    low = min(span[1] for span in units)
-    high = max(span[2] for span in units)
-    box(cell, "npc", low - 0.02, TOP_BAR_Y - 0.02, high + 0.02, TOP_BAR_Y + 0.35)
     return outer_x
 
 
@@ -150,94 +186,86 @@ def draw(lib):
 
     edges = {side: draw_half(cell, side, reach) for side in (-1, 1)}
 
-    # degeneration, two segments on each side of the axis, lower heads on the lower bar
+    # degeneration on the flanks, lower heads on the lower bar and upper heads strapped to the upper
     pitch = RES_WIDTH + RES_SPACE
-    inner_centre = RES_MIDDLE_GAP / 2 + RES_WIDTH / 2
+    first = edges[1] + RES_TO_DIFF + RES_WIDTH / 2
     top = RES_Y0 + 2 * 2.08 + RES_LENGTH
-    strap_top = TOP_INNER[0] - 0.2
+    half = RES_WIDTH / 2
     for side in (-1, 1):
-        xs = sorted((side * inner_centre, side * (inner_centre + pitch)))
+        xs = sorted((side * first, side * (first + pitch)))
         for x in xs:
             lower, upper = resistor(cell, x, RES_Y0, RES_WIDTH, RES_LENGTH)
             box(cell, "met1", x - 1.2, LOWER_BAR[0], x + 1.2, LOWER_BAR[1])
             cuts(cell, "via", x - 1.115, LOWER_BAR[0] + 0.055, x + 1.115, LOWER_BAR[1] - 0.055)
-            via(cell, "via", x - 0.5, upper[1] + 0.15, x + 0.5, strap_top)
-            box(cell, "met2", x - 0.5, UPPER_BAR[0], x + 0.5, strap_top)
-        half = RES_WIDTH / 2
+            via(cell, "via", x - 0.5, upper[1] + 0.15, x + 0.5, STRAP_TOP)
+            box(cell, "met2", x - 0.5, UPPER_BAR[0], x + 0.5, STRAP_TOP)
         # the implant runs down into the strip's own, since a gap under 0.38 um is a violation
         box(cell, "psdm", xs[0] - half - 0.11, TAP, xs[1] + half + 0.11, top + 0.11)
         box(cell, "npc", xs[0] - half - 0.095, RES_Y0 - 0.095, xs[1] + half + 0.095, top + 0.095)
+    outer_resistor = first + pitch + half
+    edge = outer_resistor + 0.11 + EDGE_CLEAR + PIN_WIDTH
 
-    # crossovers, so that each net runs on the inner track on one side and the outer on the other
+    # source bars out to the resistors and gate tracks, each swapping places on the axis
     crossover(cell, LOWER_BAR, UPPER_BAR)
-    crossover(cell, TOP_INNER, TOP_OUTER)
-
-    # source bars, SP lower on the left and upper on the right
+    crossover(cell, BOTTOM_OUTER, BOTTOM_INNER)
     for side in (-1, 1):
-        end = edges[side] + side * 0.1
+        end = side * (first + pitch + 1.2)
         for bar in (LOWER_BAR, UPPER_BAR):
             box(cell, "met2", end, bar[0], crossover_end(side, bar == LOWER_BAR), bar[1])
+        for track in (BOTTOM_OUTER, BOTTOM_INNER):
+            low, high = extents[(side, track)]
+            outer = low - 0.16 if side < 0 else high + 0.16
+            box(cell, "met2", outer, track[0], crossover_end(side, track == BOTTOM_OUTER), track[1])
 
-    # gate columns at the ends, the outer one on the net of that end's pin
+    # each side's outer gate track leaves for its pin in met3, over the resistors
     pins = {}
     for side in (-1, 1):
-        own, other = ("GRFP", "GRFN") if side < 0 else ("GRFN", "GRFP")
-        inner_column = edges[side] + side * 0.33
-        outer_column = inner_column + side * 0.46
-        for column, top_track, bottom_track in ((outer_column, TOP_INNER, BOTTOM_OUTER),
-                                                (inner_column, TOP_OUTER, BOTTOM_INNER)):
-            box(cell, "met1", column - 0.16, centre(bottom_track) - 0.16,
-                column + 0.16, centre(top_track) + 0.16)
-            via_cut(cell, column, centre(bottom_track))
-            via_cut(cell, column, centre(top_track))
-            box(cell, "met2", column + side * 0.16, top_track[0],
-                crossover_end(side, top_track == TOP_INNER), top_track[1])
-            low, high = extents[(side, bottom_track)]
-            box(cell, "met2", column + side * 0.16, bottom_track[0],
-                high + 0.16 if side < 0 else low - 0.16, bottom_track[1])
-        pin_x = outer_column - side * 0.16
-        middle = (DIFF_Y0 + DIFF_Y1) / 2
-        pins[own] = [box(cell, "met2", pin_x + side * 1.0, middle - 0.3, pin_x, middle + 0.3)]
-        cuts(cell, "via", outer_column - 0.075, middle - 0.245, outer_column + 0.075, middle + 0.245)
-        label(cell, own, "met2", pin_x + side * 0.5, middle, pin=False)
+        net = "GRFP" if side < 0 else "GRFN"
+        low, high = extents[(side, BOTTOM_OUTER)]
+        start = edges[side] - side * 0.1
+        stop = side * edge
+        mid = centre(BOTTOM_OUTER)
+        box(cell, "met2", min(start, low if side < 0 else high), BOTTOM_OUTER[0],
+            max(start, low if side < 0 else high), BOTTOM_OUTER[1])
+        via(cell, "via2", min(start, start + side * 0.5), mid - 0.25, max(start, start + side * 0.5),
+            mid + 0.25)
+        box(cell, "met3", start, mid - 0.25, stop, mid + 0.25)
+        pad = sorted((stop, stop - side * PIN_WIDTH))
+        via(cell, "via2", pad[0], mid - 0.3, pad[1], mid + 0.3)
+        pins[net] = [box(cell, "met2", pad[0], mid - 0.3, pad[1], mid + 0.3)]
+        label(cell, net, "met2", (pad[0] + pad[1]) / 2, mid, pin=False)
 
-    # drain tracks, IOP upper on the left and lower on the right, into the pins at the axis
-    pins["IOP"] = [box(cell, "met2", -1.3, PIN_BAND[0], -0.3, PIN_BAND[1])]
-    pins["ION"] = [box(cell, "met2", 0.3, PIN_BAND[0], 1.3, PIN_BAND[1])]
+    # drain tracks; IOP runs upper on the left and lower on the right, ION the other way, and
+    # the right lower track reaches the IOP pin under the ION pin in met1
     low = extents[(-1, DRAIN_UPPER)][0]
-    box(cell, "met2", low - 0.16, DRAIN_UPPER[0], -0.3, DRAIN_UPPER[1])
+    box(cell, "met2", low - 0.16, DRAIN_UPPER[0], -PIN_X, DRAIN_UPPER[1])
     high = extents[(1, DRAIN_UPPER)][1]
-    box(cell, "met2", 0.3, DRAIN_UPPER[0], high + 0.16, DRAIN_UPPER[1])
-    riser = 0.8
+    box(cell, "met2", PIN_X, DRAIN_UPPER[0], high + 0.16, DRAIN_UPPER[1])
     low = extents[(-1, DRAIN_LOWER)][0]
-    box(cell, "met2", low - 0.16, DRAIN_LOWER[0], riser + 0.13, DRAIN_LOWER[1])
-    box(cell, "met2", riser - 0.13, DRAIN_LOWER[0], riser + 0.13, PIN_BAND[0] + 0.05)
-    start = 1.55
+    box(cell, "met2", low - 0.16, DRAIN_LOWER[0], PIN_X + PIN_HALF, DRAIN_LOWER[1])
     high = extents[(1, DRAIN_LOWER)][1]
-    box(cell, "met2", start - 0.16, DRAIN_LOWER[0], high + 0.16, DRAIN_LOWER[1])
+    box(cell, "met2", CROSS_X - 0.16, DRAIN_LOWER[0], high + 0.16, DRAIN_LOWER[1])
 
-    # IOP from the right passes under the ION riser in met1
-    bridge = (DRAIN_LOWER[1] + 0.08, PIN_BAND[0] - 0.02)
-    via_cut(cell, start, centre(DRAIN_LOWER))
-    box(cell, "met1", start - 0.16, DRAIN_LOWER[0], start + 0.16, bridge[1])
-    box(cell, "met1", -riser - 0.16, bridge[0], start + 0.16, bridge[1])
-    box(cell, "met1", -riser - 0.16, bridge[0], -riser + 0.16, PIN_BAND[0] + 0.29)
-    via_cut(cell, -riser, PIN_BAND[0] + 0.13)
-    label(cell, "IOP", "met2", -riser, PIN_BAND[1] - 0.15, pin=False)
-    label(cell, "ION", "met2", riser, PIN_BAND[1] - 0.15, pin=False)
+    via_cut(cell, CROSS_X, centre(DRAIN_LOWER))
+    box(cell, "met1", CROSS_X - 0.16, DRAIN_LOWER[0] - 0.03, CROSS_X + 0.16, BRIDGE[1])
+    box(cell, "met1", -PIN_X - PIN_HALF, BRIDGE[0], CROSS_X + 0.16, BRIDGE[1])
+    via(cell, "via", -PIN_X - PIN_HALF, BRIDGE[0], -PIN_X + PIN_HALF, BRIDGE[1])
+    pins["IOP"] = [box(cell, "met2", -PIN_X - PIN_HALF, BRIDGE[0], -PIN_X + PIN_HALF, DRAIN_UPPER[1])]
+    pins["ION"] = [box(cell, "met2", PIN_X - PIN_HALF, DRAIN_LOWER[0], PIN_X + PIN_HALF, DRAIN_UPPER[1])]
+    label(cell, "IOP", "met2", -PIN_X, centre(DRAIN_UPPER), pin=False)
+    label(cell, "ION", "met2", PIN_X, centre(DRAIN_UPPER), pin=False)
 
-    left = snap(edges[-1] - 0.1)
-    right = snap(edges[1] + 0.1)
-    pins["SP"] = [(left, LOWER_BAR[0], -1.0, LOWER_BAR[1]), (1.0, UPPER_BAR[0], right, UPPER_BAR[1])]
-    pins["SN"] = [(1.0, LOWER_BAR[0], right, LOWER_BAR[1]), (left, UPPER_BAR[0], -1.0, UPPER_BAR[1])]
+    right = snap(first + pitch + 1.2)
+    pins["SP"] = [(-right, LOWER_BAR[0], -1.0, LOWER_BAR[1]), (1.0, UPPER_BAR[0], right, UPPER_BAR[1])]
+    pins["SN"] = [(1.0, LOWER_BAR[0], right, LOWER_BAR[1]), (-right, UPPER_BAR[0], -1.0, UPPER_BAR[1])]
     label(cell, "SP", "met2", -2.0, centre(LOWER_BAR), pin=False)
     label(cell, "SN", "met2", 2.0, centre(LOWER_BAR), pin=False)
 
-    # strips
-    x0 = pins["GRFP"][0][0]
-    x1 = pins["GRFN"][0][2]
-    ptap(cell, x0, 0, x1, TAP)
-    ptap(cell, x0, HEIGHT - TAP, x1, HEIGHT)
+    # strips, joined in met1 at both ends
+    ptap(cell, -edge, 0, edge, TAP)
+    ptap(cell, -edge, HEIGHT - TAP, edge, HEIGHT)
+    for side in (-1, 1):
+        box(cell, "met1", side * edge, 0, side * (edge - STRIP_JOIN), HEIGHT)
     label(cell, "VSS", "met1", 0, TAP / 2, pin=False)
     return cell, pins
 

@@ -2,8 +2,9 @@ import sys
 
 import gdstk
 
-from parts import (TAP, COLUMN_HALF, CONTACT, DIFF_END, box, column, gate_bar, label, mos,
-                   mos_width, ptap, snap, via, via_stack)
+from parts import (TAP, COLUMN_HALF, CONTACT, DIFF_END, box, column, gate_bar, label, mos, mos_width,
+                   ptap, snap, via, via_stack)
+from row_gm import trimmed_mos
 
 WIDTH = 9.0
 LENGTH = 0.15
@@ -15,9 +16,11 @@ DUMMY_SPAN = mos_width(1, LENGTH)
 HALF_GAP = 0.6
 LANDING = 3.2
 CROSS = 0.25
-DUMMY_X0 = 3.53
+DUMMY_X0 = 3.83
 CONNECTOR = DUMMY_X0 + DUMMY_SPAN - DIFF_END - CONTACT / 2
-EDGE = 4.6
+RING_IN = DUMMY_X0 + DUMMY_SPAN + 0.42
+RING = 0.5
+RING_OUT = RING_IN + RING
 
 BAR = 0.33
 BAR_OFFSET = 0.34
@@ -28,9 +31,22 @@ JOG = 0.23
 SPACE = 0.15
 PIN_SPACE = 0.31
 PIN_HEIGHT = 0.6
-PIN_WIDTH = 1.0
+SHIELD = 0.32
+SHIELD_GAP = 0.25
+BAR_HEIGHT = 0.5
+BAR_GAP = 0.3
 SOURCE_PIN_WIDTH = 1.2
 STRAP_END = LANDING - PAD / 2 - SPACE
+
+# drains carry met1 only at the ends of their fingers, and reach the bars at the top on met3
+# risers over their own columns, with a via stack at each end
+DRAIN_METAL = 0.5
+STACK = 0.4
+FINGER_STACK = 0.34
+RISER = 0.3
+
+# the source bus keeps this far from the ring, which would otherwise load IOP and ION
+SOURCE_CLEAR = 0.4
 
 # fingers that take GLOP from the bar below, counted from the left
 LOWER_BOTTOM = {0, 1, 4, 5}
@@ -57,8 +73,9 @@ def dummy(cell, x0, y0, tap_y):
 
 def sub_row(cell, y0, bottom_fingers, tap_y):
     """Two four-finger diffusions and the end dummies, GLOP bar below and GLON bar above."""
-    left = mos(cell, -HALF_GAP - SPAN, y0, WIDTH, LENGTH, FINGERS)
-    right = mos(cell, HALF_GAP, y0, WIDTH, LENGTH, FINGERS)
+    ends = [(0, DRAIN_METAL), (WIDTH - DRAIN_METAL, WIDTH)]
+    left = trimmed_mos(cell, -HALF_GAP - SPAN, y0, WIDTH, LENGTH, FINGERS, {1: ends, 3: ends})
+    right = trimmed_mos(cell, HALF_GAP, y0, WIDTH, LENGTH, FINGERS, {1: ends, 3: ends})
     gates = left["gates"] + right["gates"]
     top = y0 + WIDTH
 
@@ -89,26 +106,42 @@ def draw(lib):
     cell = gdstk.Cell("row_quad")
 
     # y plan, bottom up
-    source_bus = (TAP + SPACE, TAP + SPACE + PIN_HEIGHT)
+    source_bus = (TAP + SOURCE_CLEAR, TAP + SOURCE_CLEAR + PIN_HEIGHT)
     lower_row = snap(source_bus[1] + PIN_SPACE + BAR + BAR_OFFSET)
-    jog_bottom = lower_row + WIDTH + BAR_OFFSET + BAR + SPACE
-    jog = (jog_bottom, jog_bottom + JOG)
-    iop_bus = (jog[1] + SPACE, jog[1] + SPACE + PAD)
+    lower_top = lower_row + WIDTH
+    stack = (lower_top + BAR_OFFSET + BAR + 0.14, lower_top + BAR_OFFSET + BAR + 0.14 + STACK)
+    jog = (stack[0], stack[0] + JOG)
+    iop_bus = (stack[1] + 0.14, stack[1] + 0.14 + PAD)
     ion_bus = (iop_bus[1] + SPACE, iop_bus[1] + SPACE + PAD)
 
     # the ION bus keeps the same gap to the GLOP strap above it as the IOP bus keeps to the
     # GLON strap below, so that the two LO lines load IOP and ION alike
-    strap_gap = SPACE + JOG + SPACE
+    strap_gap = iop_bus[0] - (lower_top + BAR_OFFSET + BAR)
     upper_row = snap(ion_bus[1] + strap_gap + BAR + BAR_OFFSET)
+    upper_top = upper_row + WIDTH
 
-    # a wide gap over the GLON strap, which otherwise loads the OUTN bus more than OUTP
-    outn_bottom = upper_row + WIDTH + BAR_OFFSET + BAR + 2 * PIN_SPACE
-    outn_bus = (outn_bottom, outn_bottom + PIN_HEIGHT)
-    outp_bus = (outn_bus[1] + SPACE, outn_bus[1] + SPACE + PIN_HEIGHT)
-    height = snap(outp_bus[1] + SPACE + TAP)
+    # a VSS shield over the GLON strap, which would otherwise load the lower output bar more
+    # than the upper one
+    shield = (upper_top + BAR_OFFSET + BAR + SHIELD_GAP, upper_top + BAR_OFFSET + BAR + SHIELD_GAP + SHIELD)
+    # VCMO runs between the output bars, so that it loads both alike and keeps them apart
+    bars = {}
+    y = shield[1] + SHIELD_GAP
+    for net in ("OUTP", "VCMO", "OUTN"):
+        bars[net] = (y, y + BAR_HEIGHT)
+        y += BAR_HEIGHT + BAR_GAP
+    top_strip = snap(bars["OUTN"][1] + SHIELD_GAP)
+    height = top_strip + TAP
 
-    ptap(cell, -EDGE, 0, EDGE, TAP)
-    ptap(cell, -EDGE, height - TAP, EDGE, height)
+    # ring, tight round the quad, and the shield between its sides
+    ptap(cell, -RING_OUT, 0, RING_OUT, TAP)
+    ptap(cell, -RING_OUT, top_strip, RING_OUT, height)
+    for x0 in (-RING_OUT, RING_IN):
+        # contacts stop short of the corners, where the strips' own arrays would collide
+        ptap(cell, x0, TAP + 0.2, x0 + RING, top_strip - 0.2)
+        for layer in ("tap", "li", "met1"):
+            box(cell, layer, x0, 0, x0 + RING, height)
+        via(cell, "via", x0, shield[0], x0 + RING, shield[1])
+    box(cell, "met2", -RING_OUT, shield[0], RING_OUT, shield[1])
 
     columns, lower_bar1, upper_bar1 = sub_row(cell, lower_row, LOWER_BOTTOM, TAP / 2)
     _, lower_bar2, upper_bar2 = sub_row(cell, upper_row, UPPER_BOTTOM, height - TAP / 2)
@@ -129,28 +162,25 @@ def draw(lib):
         pins[net] = [box(cell, "met2", *pin)]
         label(cell, net, "met1", sign * columns[7], sum(source_bus) / 2, pin=False)
 
-    # drains run the full height, with stubs through the lowest bar
-    for x in outp + outn:
-        column(cell, x, lower_bar1, upper_row)
-    for x in outp:
-        column(cell, x, upper_row + WIDTH, outp_bus[1])
-    for x in outn:
-        column(cell, x, upper_row + WIDTH, outn_bus[1])
-    box(cell, "met1", outn[0] - COLUMN_HALF, outn_bus[0], outn[1] + COLUMN_HALF, outn_bus[1])
-    box(cell, "met1", outp[0] - COLUMN_HALF, outp_bus[0], outp[1] + COLUMN_HALF, outp_bus[1])
-    pin_end = outn[1] + COLUMN_HALF
-    outp_pin = (-pin_end, outp_bus[0], -pin_end + PIN_WIDTH, outp_bus[1])
-    outn_pin = (pin_end - PIN_WIDTH, outn_bus[0], pin_end, outn_bus[1])
-    via(cell, "via", *outp_pin)
-    via(cell, "via", *outn_pin)
-    pins["OUTP"] = [box(cell, "met2", *outp_pin)]
-    pins["OUTN"] = [box(cell, "met2", *outn_pin)]
-    label(cell, "OUTP", "met1", 0, sum(outp_bus) / 2, pin=False)
-    label(cell, "OUTN", "met1", 0, sum(outn_bus) / 2, pin=False)
+    # output bars: the upper drains come up in met1, the lower ones on met3 risers
+    for net, xs in (("OUTP", outp), ("OUTN", outn)):
+        y0, y1 = bars[net]
+        box(cell, "met2", -RING_OUT, y0, RING_OUT, y1)
+        for x in xs:
+            column(cell, x, upper_top, y1)
+            via(cell, "via", x - STACK / 2, y0, x + STACK / 2, y1)
+            column(cell, x, lower_top, stack[1])
+            via_stack(cell, x, sum(stack) / 2, "met1", "met3", STACK, STACK)
+            for row in (lower_row, upper_row):
+                via_stack(cell, x, row + DRAIN_METAL / 2, "met1", "met3", FINGER_STACK, DRAIN_METAL)
+            box(cell, "met3", x - RISER / 2, lower_row, x + RISER / 2, y1)
+            via(cell, "via2", x - STACK / 2, y0, x + STACK / 2, y1)
+        pins[net] = [(-RING_OUT, y0, RING_OUT, y1)]
+        label(cell, net, "met2", 0, (y0 + y1) / 2, pin=False)
 
     # upper sub-row sources cross over to the lower sub-row's inner columns
     for sign in (-1, 1):
-        column(cell, sign * inner, lower_row + WIDTH, jog[1])
+        column(cell, sign * inner, lower_top, jog[1])
         box(cell, "met1", sign * (inner + COLUMN_HALF), jog[0], sign * (CROSS - COLUMN_HALF),
             jog[1])
     for x in sources[:3]:
@@ -166,19 +196,23 @@ def draw(lib):
     box(cell, "met2", sources[0] - PAD / 2, ion_bus[0], CROSS + PAD / 2, ion_bus[1])
     box(cell, "met2", -CROSS - PAD / 2, iop_bus[0], sources[-1] + PAD / 2, iop_bus[1])
 
-    # LO connectors run over the dummies, away from the outer source columns
+    # LO connectors run over the dummies the full height of both sub-rows, away from the outer
+    # source columns, and leave through the ring level with the lowest bar
+    top_bar = max(upper_bar2, lower_bar2) + BAR
     for net, sign, first, second in (("GLOP", -1, lower_bar1, lower_bar2),
                                       ("GLON", 1, upper_bar1, upper_bar2)):
         x = sign * CONNECTOR
         outer = x + sign * PAD / 2
         for y in (first, second):
             box(cell, "met2", sign * LANDING, y, outer, y + BAR)
-        box(cell, "met2", x - PAD / 2, first, x + PAD / 2, second + BAR)
-        middle = (first + second + BAR) / 2
-        pins[net] = [box(cell, "met2", outer - sign * PIN_WIDTH, middle - PIN_HEIGHT / 2, outer,
-                         middle + PIN_HEIGHT / 2)]
-        label(cell, net, "met2", x, middle, pin=False)
+        box(cell, "met2", x - PAD / 2, lower_bar1, x + PAD / 2, top_bar)
+        x0, x1 = sorted((x, sign * RING_OUT))
+        pins[net] = [box(cell, "met2", x0, lower_bar1, x1, lower_bar1 + BAR)]
+        label(cell, net, "met2", x, (first + second + BAR) / 2, pin=False)
 
+    pins["VCMO"] = [(-RING_OUT, bars["VCMO"][0], RING_OUT, bars["VCMO"][1])]
+    pins["VDD"] = [(-RING_OUT, top_strip, RING_OUT, height)]
+    pins["VSS"] = [(-RING_OUT, 0, -RING_IN, height)]
     label(cell, "VSS", "met1", 0, TAP / 2, pin=False)
     lib.add(cell)
     return cell, pins

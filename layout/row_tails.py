@@ -2,82 +2,79 @@ import sys
 
 import gdstk
 
-from parts import (TAP, COLUMN_HALF, IMPLANT_OVER_DIFF, POLY_PAST_DIFF, box, column, gate_bar,
-                   label, mos, mos_width, ptap, snap, via, via_stack)
+from parts import (TAP, COLUMN_HALF, CONTACT, DIFF_END, IMPLANT_OVER_DIFF, POLY_PAST_DIFF, box, column,
+                   finger_pitch, gate_bar, label, mos, mos_width, ptap, via, via_stack)
 
 WIDTH = 7.0
 LENGTH = 2.0
-FINGERS = 42
+FINGERS = 22
 
 # tap to diffusion, leaving room for the dummy gate ties
 MARGIN = 0.62
 BAR = 0.33
 
-# both sub-rows' fingers end on one gate bar in this gap
+# the fingers of a pair of sub-rows end on one gate bar in this gap
 CHANNEL = 2 * POLY_PAST_DIFF + BAR
+HALF = mos_width(FINGERS, LENGTH) / 2
 
 PIN_HEIGHT = 0.7
 PIN_GAP = 0.3
 VIA_PAD = 0.32
 RISER = 0.4
-BIAS_PAD = (1.2, 1.0)
-BIAS_CLEARANCE = 0.35
-EDGE_CLEARANCE = 0.3
+BIAS_PAD = (0.6, 0.5)
 
+# drain slots of the four sub-rows, bottom up: each pair of sub-rows is a common centroid on
+# its own, and the second pair repeats the first, so SP and SN share one centroid in x and y
 NETS = {"A": "SP", "B": "SN"}
-LOWER_PAIRS = "ABBA" * 5
-UPPER_PAIRS = "BAAB" * 5
+PATTERN = ("ABBAABBAAB", "BAABBAABBA", "ABBAABBAAB", "BAABBAABBA")
 
 
 def sign(value):
     return 1 if value > 0 else -1
 
 
-def draw(lib):
-    cell = gdstk.Cell("row_tails")
-    lib.add(cell)
+def draw_pair(cell, y, lower_pattern, upper_pattern):
+    """Two sub-rows on one gate bar, from the tap strip at y to the one above them.
 
-    half = mos_width(FINGERS, LENGTH) / 2
-    lower_y = TAP + MARGIN
+    Returns the SP and SN bars over the upper fingers, the gate bar's y and the top strip's y.
+    """
+    lower_y = y + TAP + MARGIN
     upper_y = lower_y + WIDTH + CHANNEL
     top_tap = upper_y + WIDTH + MARGIN
-    height = top_tap + TAP
 
-    lower = mos(cell, -half, lower_y, WIDTH, LENGTH, FINGERS)
-    upper = mos(cell, -half, upper_y, WIDTH, LENGTH, FINGERS)
+    lower = mos(cell, -HALF, lower_y, WIDTH, LENGTH, FINGERS)
+    upper = mos(cell, -HALF, upper_y, WIDTH, LENGTH, FINGERS)
     # one implant over both sub-rows
-    box(cell, "nsdm", -half - IMPLANT_OVER_DIFF, lower["y1"], half + IMPLANT_OVER_DIFF, upper_y)
+    box(cell, "nsdm", -HALF - IMPLANT_OVER_DIFF, lower["y1"], HALF + IMPLANT_OVER_DIFF, upper_y)
     columns = lower["columns"]
     gates = lower["gates"]
     lower_top = lower["y1"]
     upper_top = upper["y1"]
 
-    # pin bars over the top of the upper fingers, SN above SP
-    pad_x = half + BIAS_CLEARANCE + BIAS_PAD[0] / 2
-    edge = pad_x + BIAS_PAD[0] / 2 + EDGE_CLEARANCE
-    sn_bar = box(cell, "met2", -half, upper_top - PIN_HEIGHT, half, upper_top)
-    sp_bar = box(cell, "met2", -half, sn_bar[1] - PIN_GAP - PIN_HEIGHT, half, sn_bar[1] - PIN_GAP)
+    # pin bars over the top of the upper fingers, SN above SP, short of the end dummies
+    reach = columns[-2]
+    sn_bar = box(cell, "met2", -reach, upper_top - PIN_HEIGHT, reach, upper_top)
+    sp_bar = box(cell, "met2", -reach, sn_bar[1] - PIN_GAP - PIN_HEIGHT, reach, sn_bar[1] - PIN_GAP)
     bars = {"SP": sp_bar, "SN": sn_bar}
 
-    # tap strips
-    ptap(cell, -edge, 0, edge, TAP)
-    ptap(cell, -edge, height - TAP, edge, height)
-
-    # sources and dummy columns to the taps
+    # sources and dummy columns to the taps, and the outer dummy columns across the gate bar, so
+    # that the strips are joined in metal and not through the substrate alone
     for index in list(range(1, FINGERS, 2)) + [0, FINGERS]:
         x = columns[index]
-        column(cell, x, TAP - 0.1, lower_y)
+        column(cell, x, y + TAP - 0.1, lower_y)
         column(cell, x, upper_top, top_tap + 0.1)
+    for index in (0, FINGERS):
+        column(cell, columns[index], lower_top, upper_y)
 
     # upper drains
-    for pair, device in enumerate(UPPER_PAIRS):
-        x = columns[2 + 2 * pair]
+    for slot, device in enumerate(upper_pattern):
+        x = columns[2 + 2 * slot]
         bar = bars[NETS[device]]
         via(cell, "via", x - 0.25, bar[1], x + 0.25, bar[3])
 
     # lower drains up the channel, then on met2 over the upper fingers
-    for pair, device in enumerate(LOWER_PAIRS):
-        x = columns[2 + 2 * pair]
+    for slot, device in enumerate(lower_pattern):
+        x = columns[2 + 2 * slot]
         riser = x + sign(x) * (columns[1] - columns[0]) / 2
         left, right = sorted((x - sign(x) * COLUMN_HALF, riser + sign(x) * RISER / 2))
         box(cell, "met1", left, lower_top - 0.1, right, lower_top + VIA_PAD)
@@ -96,28 +93,47 @@ def draw(lib):
     # shared gate bar between the sub-rows, clear of the dummy gates
     bar_y = lower_top + POLY_PAST_DIFF
     gate_bar(cell, gates[1][0], gates[-2][1], bar_y)
-    box(cell, "li", -pad_x, bar_y + 0.08, pad_x, bar_y + 0.25)
-    pins = {"NBIAS": []}
-    pad_y = bar_y + BAR / 2
-    for side in (-1, 1):
-        via_stack(cell, side * pad_x, pad_y, "li", "met2", *BIAS_PAD)
-        corners = (side * pad_x - BIAS_PAD[0] / 2, pad_y - BIAS_PAD[1] / 2,
-                   side * pad_x + BIAS_PAD[0] / 2, pad_y + BIAS_PAD[1] / 2)
-        pins["NBIAS"].append(tuple(snap(value) for value in corners))
 
     # dummy gates tied to the taps
     for gate in (gates[0], gates[-1]):
         gate_bar(cell, gate[0], gate[1], lower_y - POLY_PAST_DIFF - BAR)
-        box(cell, "li", gate[0] + 0.1, TAP - 0.1, gate[1] - 0.1, lower_y - 0.3)
+        box(cell, "li", gate[0] + 0.1, y + TAP - 0.1, gate[1] - 0.1, lower_y - 0.3)
         gate_bar(cell, gate[0], gate[1], upper_top + POLY_PAST_DIFF)
         box(cell, "li", gate[0] + 0.1, upper_top + 0.3, gate[1] - 0.1, top_tap + 0.1)
+    return bars, bar_y, top_tap
 
-    pins["SP"] = [sp_bar]
-    pins["SN"] = [sn_bar]
+
+def draw(lib):
+    cell = gdstk.Cell("row_tails")
+    lib.add(cell)
+
+    pad_x = HALF - DIFF_END - CONTACT / 2 - finger_pitch(LENGTH) / 2
+
+    # two pairs of sub-rows on three tap strips
+    ptap(cell, -HALF, 0, HALF, TAP)
+    first, first_bar, middle = draw_pair(cell, 0, PATTERN[0], PATTERN[1])
+    ptap(cell, -HALF, middle, HALF, middle + TAP)
+    second, second_bar, top = draw_pair(cell, middle, PATTERN[2], PATTERN[3])
+    ptap(cell, -HALF, top, HALF, top + TAP)
+
+    # NBIAS from both gate bars to a met2 strap on each side, over the end dummies
+    pins = {"NBIAS": []}
+    for bar_y in (first_bar, second_bar):
+        box(cell, "li", -pad_x, bar_y + 0.08, pad_x, bar_y + 0.25)
+    for side in (-1, 1):
+        for bar_y in (first_bar, second_bar):
+            via_stack(cell, side * pad_x, bar_y + BAR / 2, "li", "met2", *BIAS_PAD)
+        strap = (side * pad_x - BIAS_PAD[0] / 2, first_bar + BAR / 2 - BIAS_PAD[1] / 2,
+                 side * pad_x + BIAS_PAD[0] / 2, second_bar + BAR / 2 + BIAS_PAD[1] / 2)
+        pins["NBIAS"].append(box(cell, "met2", *strap))
+
+    pins["SP"] = [first["SP"], second["SP"]]
+    pins["SN"] = [first["SN"], second["SN"]]
     label(cell, "VSS", "met1", 0, TAP / 2, pin=False)
-    label(cell, "SP", "met2", 0, (sp_bar[1] + sp_bar[3]) / 2, pin=False)
-    label(cell, "SN", "met2", 0, (sn_bar[1] + sn_bar[3]) / 2, pin=False)
-    label(cell, "NBIAS", "met2", -pad_x, pad_y, pin=False)
+    for bars in (first, second):
+        label(cell, "SP", "met2", 0, (bars["SP"][1] + bars["SP"][3]) / 2, pin=False)
+        label(cell, "SN", "met2", 0, (bars["SN"][1] + bars["SN"][3]) / 2, pin=False)
+    label(cell, "NBIAS", "met2", -pad_x, first_bar + BAR / 2, pin=False)
     return cell, pins
 
 

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lemixtrim.command import ROOT, TOP, bench_main, corner_vdd, kit_cell_library
+from lemixtrim.command import ROOT, TOP, bench_main, corner_vdd, includes, kit_cell_library
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import Session, SimulationError
 
@@ -69,10 +69,9 @@ def compile_controller(folder, sources=RTL, iverilog="iverilog"):
 
 
 def build_deck(header, netlist, top, cells, controller, fixture=FIXTURE):
-    includes = [Path(path).resolve() for path in (header, netlist, top, cells)]
     lines = [
         "lemixtrim on-chip trim",
-        *(f'.include "{path}"' for path in includes),
+        *includes(header, netlist, top, cells),
         ".param lo_amp=0.3 flo=2.4g",
         f'.model ctl d_cosim simulation="ivlng" sim_args=["{Path(controller).resolve()}"]',
         f'.include "{Path(fixture).resolve()}"',

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from lemixtrim.devices import NetlistError
+from lemixtrim.devices import NetlistError, read_subcircuits
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import SimulationError
 
@@ -41,12 +41,34 @@ def kit_cell_library(environ):
     return path
 
 
+def macro_top(netlist):
+    """The netlist that signoff hands the bench where it defines the macro, else None.
+
+    The project's top netlist includes its blocks' schematics, so it is never read beside
+    the blocks' extractions; a configuration whose benches hold the macro lists lemixtrim.
+    """
+    return Path(netlist) if "lemixtrim" in read_subcircuits(netlist) else None
+
+
+def includes(*paths):
+    """.include lines for the paths, each once, so a macro handed in the netlist is not read twice."""
+    seen = []
+    for path in paths:
+        if path is None:
+            raise NetlistError("the configuration lists no lemixtrim, so the bench has no macro")
+        path = Path(path).resolve()
+        if path not in seen:
+            seen.append(path)
+    return [f'.include "{path}"' for path in seen]
+
+
 def bench_main(parser, simulate, argv=None, environ=None):
     """Run a command bench under signoff: simulate(header, netlist, folder, args) -> figures."""
     parser.description += " Runs under the sign-off tool, which sets " + \
         ", ".join(SIGNOFF_VARIABLES) + "."
-    parser.add_argument("--top", type=Path, default=TOP,
-                        help="top netlist of the macro (default: netlist/lemixtrim.spice)")
+    parser.add_argument("--top", type=Path,
+                        help="top netlist of the macro (default: the netlist that signoff hands "
+                             "the bench, where the configuration lists lemixtrim)")
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
 
@@ -55,9 +77,15 @@ def bench_main(parser, simulate, argv=None, environ=None):
         parser.error(f"{', '.join(missing)} not set; run this under the sign-off tool")
     header = Path(environ["SIGNOFF_HEADER"])
     netlist = Path(environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, args.top, FIXTURE):
+    for path in (header, netlist, args.top or TOP, FIXTURE):
         if not path.is_file():
             parser.error(f"no such file: {path}")
+    if args.top is None:
+        try:
+            args.top = macro_top(netlist)
+        except NetlistError as error:
+            print(f"{parser.prog}: {error}", file=sys.stderr)
+            return 1
 
     try:
         figures = simulate(header, netlist, environ["SIGNOFF_DIR"], args)

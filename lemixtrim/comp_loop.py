@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from lemixtrim.command import TOP, bench_main, corner_vdd
+from lemixtrim.command import TOP, bench_main, corner_vdd, includes
+from lemixtrim.devices import flat_macro, inner
 from lemixtrim.search import MeasurementError
 from lemixtrim.session import Session
 
@@ -73,7 +74,7 @@ def fixture(vdd):
 def build_deck(header, netlist, top, vdd):
     lines = [
         "lemixtrim comparator in the running macro",
-        *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
+        *includes(header, netlist, top),
         ".param lo_amp=0.3 flo=2.4g",
         *fixture(vdd),
         ".end",
@@ -114,15 +115,17 @@ def run(header, netlist, folder, vdd, top=TOP, ngspice="ngspice"):
     deck.write_text(build_deck(header, netlist, top, vdd))
 
     # the latch sees the low-pass outputs; one lo period of averaging at a strobe
+    flat = flat_macro(top)
+    op, on = inner("xdut.xcomp.op", flat), inner("xdut.xcomp.on", flat)
     out = "offset_wave"
     latch = "latch_wave"
     strobe_step = STEP_S + STROBE_S
     strobe_jump = JUMP_S + FIRST_STROBE_S
     commands = [
-        "save v(outp) v(outn) v(xdut.xcomp.op) v(xdut.xcomp.on)",
+        f"save v(outp) v(outn) v({op}) v({on})",
         f"tran 10p {END_S * 1e9:g}n 0 10p",
         f"let {out} = v(outp)-v(outn)",
-        f"let {latch} = v(xdut.xcomp.op)-v(xdut.xcomp.on)",
+        f"let {latch} = v({op})-v({on})",
         average("out_off", out, CEN_ON_S),
         average("out_on", out, CEN_ON_S + FIRST_STROBE_S + WINDOW_S / 2),
         average("out_32", out, STEP_S),

@@ -8,6 +8,10 @@ MOSFETS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 # gate nets of the core, as seen from the top cell
 GROUPS = {"nbias": "tail", "grfp": "gm", "grfn": "gm", "glop": "quad", "glon": "quad"}
 
+# the top cell's block instances; an extraction of the whole macro is flat and prefixes each
+# block's inner nets with them (xcore/sp becomes xcore_sp)
+BLOCKS = ("xcore", "xbias", "xdac", "xcomp")
+
 
 # letters after the scale are ignored, as SPICE does (10uA is 10u)
 SPICE_VALUE = re.compile(
@@ -126,14 +130,64 @@ def walk(subcircuits, cell, prefix, nets):
     return found
 
 
+def is_flat(subcircuits):
+    """True when the macro is one extraction, with no instance of its blocks."""
+    if "lemixtrim" not in subcircuits:
+        raise NetlistError("no subcircuit lemixtrim")
+    return not any(cell.startswith("lemixtrim_") for _, _, cell in subcircuits["lemixtrim"][1])
+
+
+def flat_macro(netlist):
+    return is_flat(read_subcircuits(netlist))
+
+
+def inner(node, flat):
+    """An inner net of a block as the simulated netlist names it: xdut.xcore.sp, or
+    xdut.xcore_sp in the flat extraction of the whole macro."""
+    if not flat:
+        return node
+    parts = node.split(".")
+    for index, part in enumerate(parts[:-1]):
+        if part in BLOCKS:
+            return ".".join(parts[:index] + [part + "_" + ".".join(parts[index + 1:])])
+    return node
+
+
+def dotted(net):
+    """A flat extraction's net in the hierarchical form that the benches match on."""
+    block, _, rest = net.partition("_")
+    return f"{block}.{rest}" if block in BLOCKS and rest else net
+
+
+def flat_devices(subcircuits, instance):
+    """MOSFETs of the flat macro, each put in its block by the inner nets that it touches.
+
+    Only the bias block has devices on the top cell's nets alone (its mirror, reference and
+    dac diode), so a device with no block's inner net is the bias block's.
+    """
+    found = []
+    for device in walk(subcircuits, "lemixtrim", instance, subcircuits["lemixtrim"][0]):
+        nets = [dotted(net) for net in (device.drain, device.gate, device.source, device.body)]
+        blocks = {net.split(".")[0] for net in nets if "." in net}
+        if len(blocks) > 1:
+            raise NetlistError(f"{device.path} touches the inner nets of {', '.join(sorted(blocks))}")
+        block = blocks.pop() if blocks else "xbias"
+        group = GROUPS.get(nets[1], "") if block == "xcore" else block[1:]
+        found.append(Device(device.path, device.model, *nets, group))
+    return found
+
+
 def macro_devices(netlist, top, instance="xdut"):
     """Every MOSFET of the macro that carries current, under the bench's instance."""
     subcircuits = read_subcircuits(netlist, top)
     ports = subcircuits.get("lemixtrim", (None,))[0]
     if ports is None:
         raise NetlistError(f"{top}: no subcircuit lemixtrim")
-    devices = [device for device in walk(subcircuits, "lemixtrim", instance, ports)
-               if not device.dummy]
+    if is_flat(subcircuits):
+        devices = flat_devices(subcircuits, instance)
+    else:
+        devices = walk(subcircuits, "lemixtrim", instance, ports)
+    devices = [device for device in devices if not device.dummy]
     for group in ("tail", "gm", "quad", "bias"):
         if not any(device.group == group for device in devices):
             raise NetlistError(f"no {group} device found in {netlist}")

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from lemixtrim import mixer_post, model, noise_post
-from lemixtrim.command import FIXTURE, ROOT, TOP, bench_main
-from lemixtrim.devices import NetlistError, logical_lines, spice_number
+from lemixtrim.command import FIXTURE, ROOT, TOP, bench_main, includes
+from lemixtrim.devices import NetlistError, dotted, logical_lines, spice_number
 from lemixtrim.mismatch import Draws, core_parts
 from lemixtrim.model import ModelError
 from lemixtrim.noise_post import HIGH_HZ, NoiseError
@@ -70,7 +70,11 @@ def mixer_conditions(deck=MIXER_DECK):
 
 
 def opened_macro(top):
-    """The top cell's body at the deck's top level, so the core's port nets can be held."""
+    """The top cell's body at the deck's top level, so the core's port nets can be held.
+
+    A flat extraction's inner nets (xcore_iop) are renamed as the schematic's expand
+    (xcore.iop), so that the decks probe either by the same names.
+    """
     body = []
     inside = False
     for line in logical_lines(Path(top).read_text()):
@@ -78,6 +82,9 @@ def opened_macro(top):
         if words[0] == ".subckt" and words[1] == "lemixtrim":
             inside = True
         elif words[0] == ".ends" and inside:
+            if not any(words[-1].startswith("lemixtrim_") for words in map(str.split, body)
+                       if words[0].lower().startswith("x")):
+                body = [" ".join(dotted(word) for word in line.split()) for line in body]
             return body
         elif inside:
             body.append(line)
@@ -98,7 +105,7 @@ def midscale_pins():
 def block_deck(header, netlist, top):
     lines = [
         "lemixtrim model block runs",
-        *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
+        *includes(header, netlist, top),
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "iref vdd iref 10u",
@@ -142,7 +149,7 @@ def pins_deck(header, netlist, top):
     """A macro driven from its pins, and the noise parts, apart from the opened macro's sweeps."""
     lines = [
         "lemixtrim model runs from the pins",
-        *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
+        *includes(header, netlist, top),
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         *midscale_pins(),
@@ -189,7 +196,7 @@ def mixer_deck(header, netlist, top, deck=MIXER_DECK, fixture=FIXTURE):
             if name == "fixture.spice":
                 circuit.append(f'.include "{Path(fixture).resolve()}"')
             elif name == "lemixtrim.spice":
-                circuit += [f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)]
+                circuit += includes(header, netlist, top)
             elif not name.startswith("lemixtrim_"):
                 raise BenchError(f"{deck}: unexpected include {target}")
         elif lower != ".end":

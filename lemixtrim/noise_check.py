@@ -19,7 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from lemixtrim import mixer_post, noise_post
-from lemixtrim.command import TOP, bench_main
+from lemixtrim.command import TOP, bench_main, includes
+from lemixtrim.devices import flat_macro
 from lemixtrim.model import ModelError
 from lemixtrim.model_bench import (HOLD_V, BenchError, ac_point, block_deck, held_gains,
                                    held_node_tau, held_phase, held_pole, midscale_pins,
@@ -30,6 +31,7 @@ from lemixtrim.session import Session
 from lemixtrim.tones import MeasurementError as ToneError, read_wrdata
 
 CORE = "lemixtrim_core"
+CORE_INSTANCE = "xcore"
 PROBED = ("IOP", "ION")
 
 # trrandom holds each gaussian value for HOLD_S, so its one-sided density is 2 sigma^2 HOLD_S,
@@ -69,7 +71,12 @@ def probed_body(top, cell=CORE, nets=PROBED):
     """The opened macro with the probed nets added to the core's instance, before its cell."""
     body = []
     found = 0
-    for line in opened_macro(top):
+    opened = opened_macro(top)
+    if flat_macro(top):
+        # the flat extraction's inner nets are already in the body
+        names = {f"{CORE_INSTANCE}.{net.lower()}": net.lower() for net in nets}
+        return [" ".join(names.get(word, word) for word in line.split()) for line in opened]
+    for line in opened:
         words = line.split()
         if words and words[-1].lower() == cell:
             words = words[:-1] + list(nets) + [words[-1]]
@@ -100,7 +107,7 @@ def running_deck(header, netlist, top, lo_amp, flo, where, seed, stop):
     """The mixer running from its pins with the rf quiet, and the seeded current at where."""
     lines = [
         f"lemixtrim noise check {where} seed {seed}",
-        *(f'.include "{Path(path).resolve()}"' for path in (header, netlist, top)),
+        *includes(header, netlist, top),
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "iref vdd iref 10u",

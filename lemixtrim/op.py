@@ -4,7 +4,7 @@ from pathlib import Path
 
 from lemixtrim import margins
 from lemixtrim.command import FIXTURE, TOP, bench_main
-from lemixtrim.devices import NetlistError, macro_devices
+from lemixtrim.devices import NetlistError, flat_macro, inner, macro_devices
 from lemixtrim.session import Session
 from lemixtrim import trim
 from lemixtrim.trim import TRAN, WINDOW
@@ -21,7 +21,7 @@ def build_deck(header, netlist, top=TOP, fixture=FIXTURE):
                            title="lemixtrim operating point and saturation margins")
 
 
-def operating_point(devices):
+def operating_point(devices, flat=False):
     """ngspice lines and names for the figures of the operating point at midscale."""
     # magic writes drain and source in either order, so a channel net may be either
     def total(parameter, scale, group, gate=None, channel=None):
@@ -46,9 +46,9 @@ def operating_point(devices):
         "op_gm_n_ms": total("gm", 1e3, "gm", gate="grfn"),
         "op_outp_v": "v(outp)",
         "op_outn_v": "v(outn)",
-        "op_gm_source_v": "v(xdut.xcore.sp)",
-        "op_vcmrf_v": "v(xdut.xbias.vcmrf)",
-        "op_vcmlo_v": "v(xdut.xbias.vcmlo)",
+        "op_gm_source_v": f"v({inner('xdut.xcore.sp', flat)})",
+        "op_vcmrf_v": f"v({inner('xdut.xbias.vcmrf', flat)})",
+        "op_vcmlo_v": f"v({inner('xdut.xbias.vcmlo', flat)})",
         "op_supply_ma": "-i(vsupply) * 1000",
         "replica_ua": margins.current(feed, 1e6),
         "op_dac_unit_ua": margins.current(diode, 1e6 / DAC_DIODE_UNITS),
@@ -92,7 +92,7 @@ def run(header, netlist, folder, top=TOP, fixture=FIXTURE, ngspice="ngspice"):
     devices = macro_devices(netlist, top)
 
     with Session(deck, ngspice, log=folder / "op.log") as session:
-        commands, names = operating_point(devices)
+        commands, names = operating_point(devices, flat_macro(top))
         figures = session.run(commands, names)
 
         supply = session.run(["let supply_v = v(vdd)", "print supply_v"], ["supply_v"])

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from lemixtrim import margins
-from lemixtrim.command import FIXTURE, TOP, bench_main
+from lemixtrim.command import FIXTURE, TOP, bench_main, includes
 from lemixtrim.devices import macro_devices
 from lemixtrim.search import trim
 from lemixtrim.session import Session, SimulationError
@@ -33,11 +33,10 @@ def midscale(bits=BITS):
 def build_deck(header, netlist, top=TOP, fixture=FIXTURE, vdd=TRIM_VDD, bits=BITS,
                title="lemixtrim trim", rf_amp=0):
     """The macro in the bench fixture; vdd=None leaves the supply to the header."""
-    includes = [Path(path).resolve() for path in (header, netlist, top)]
     supply = "" if vdd is None else f"vdd={vdd:g} "
     lines = [
         title,
-        *(f'.include "{path}"' for path in includes),
+        *includes(header, netlist, top),
         f".param {supply}rf_amp={rf_amp:g} lo_amp=0.3 flo=2.4g {midscale(bits)}",
         f'.include "{Path(fixture).resolve()}"',
         ".end",

@@ -43,15 +43,16 @@ xddac1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.17 as=1.155 pd=
 xddac2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.17 as=1.155 pd=14.62 ps=7.33
 
 * rf coupling, 2 pf against about 0.1 pf of gate; top plate on the gate, since the met3
-* bottom plate carries the larger parasitic to the substrate and the 50 ohm pin drives it
-xccrp GRFP RFP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xccrn GRFN RFN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* bottom plate carries the larger parasitic to the vss shield below and the 50 ohm pin drives
+* it; 26 x 37 um, within 0.2 % of a 31 x 31 um square, so that the four stand in one row
+xccrp GRFP RFP sky130_fd_pr__cap_mim_m3_1 w=26 l=37
+xccrn GRFN RFN sky130_fd_pr__cap_mim_m3_1 w=26 l=37
 xrbrp VCMRF GRFP VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xrbrn VCMRF GRFN VSS sky130_fd_pr__res_high_po w=0.69 l=20
 
 * lo coupling, as the rf
-xcclp GLOP LOP sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xccln GLON LON sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcclp GLOP LOP sky130_fd_pr__cap_mim_m3_1 w=26 l=37
+xccln GLON LON sky130_fd_pr__cap_mim_m3_1 w=26 l=37
 xrblp VCMLO GLOP VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xrbln VCMLO GLON VSS sky130_fd_pr__res_high_po w=0.69 l=20
 

@@ -14,12 +14,17 @@ xrdeg2 SP SN VSS sky130_fd_pr__res_high_po w=2.85 l=1.74
 xrdeg3 SP SN VSS sky130_fd_pr__res_high_po w=2.85 l=1.74
 xrdeg4 SP SN VSS sky130_fd_pr__res_high_po w=2.85 l=1.74
 
-* split tails, 40 fingers of the reference diode each, l=2 for low gm and noise
-xm3 SP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=46.2 as=48.5 pd=293.2 ps=307.8
-xm4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=46.2 as=48.5 pd=293.2 ps=307.8
-xdtail1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdtail2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdtail3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdtail4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* split tails, 40 fingers of the reference diode each, l=2 for low gm and noise; the 80
+* fingers stand in four sub-rows of 20, each with a dummy at both ends
+xm3 SP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=46.2 as=50.82 pd=293.2 ps=322.52
+xm4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=46.2 as=50.82 pd=293.2 ps=322.52
+xdtail1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
+xdtail8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.17 as=2.17 pd=14.62 ps=14.62
 
 .ends lemixtrim_gm

@@ -7,6 +7,8 @@ xrln1 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=18
 xrln2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=18
 xrdummy1 VDD VDD VSS sky130_fd_pr__res_high_po w=2.85 l=18
 xrdummy2 VDD VDD VSS sky130_fd_pr__res_high_po w=2.85 l=18
+xrdummy3 VDD VDD VSS sky130_fd_pr__res_high_po w=2.85 l=18
+xrdummy4 VDD VDD VSS sky130_fd_pr__res_high_po w=2.85 l=18
 
 * common-mode sense, about 65 kohm each in four straight segments
 xrcmp1 OUTP cmp1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.3

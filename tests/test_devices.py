@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from lemixtrim import margins
-from lemixtrim.devices import Device, NetlistError, macro_devices, read_subcircuits
+from lemixtrim.devices import (Device, NetlistError, flat_macro, inner, macro_devices,
+                               read_subcircuits)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = Path(__file__).parent / "cases" / "devices_cells.spice"
@@ -146,3 +147,59 @@ def test_replica_fed_from_two_gates_fails():
 def test_no_replica_fails():
     with pytest.raises(NetlistError, match="no replica pmos"):
         margins.replica([pfet("p3", "xbias.pd", "xbias.pd", "vdd")])
+
+
+# the whole macro as one flat extraction
+
+FLAT = Path(__file__).parent / "cases" / "devices_flat.spice"
+
+
+def test_flat_macro_puts_each_device_in_its_block():
+    devices = by_path(macro_devices(FLAT, FLAT))
+
+    assert (devices["xdut.x2"].drain, devices["xdut.x2"].group) == ("xcore.sp", "tail")
+    assert (devices["xdut.x3"].source, devices["xdut.x3"].group) == ("xcore.sn", "tail")
+    assert devices["xdut.x0"].group == "gm"
+    assert (devices["xdut.x4"].source, devices["xdut.x4"].group) == ("xcore.iop", "quad")
+    assert (devices["xdut.x8"].drain, devices["xdut.x8"].group) == ("xbias.vcmlo", "bias")
+    assert devices["xdut.x9"].group == "bias"
+    assert devices["xdut.x10"].group == "dac"
+    assert devices["xdut.x11"].group == "comp"
+    assert "xdut.x6" not in devices and "xdut.x7" not in devices
+
+
+def test_flat_and_hierarchical_macros_give_the_same_groups():
+    def groups(devices):
+        return sorted(device.group for device in devices)
+
+    assert groups(macro_devices(FLAT, FLAT)) == groups(macro_devices(CELLS, TOP))
+
+
+def test_flat_probe_names_follow_the_extraction():
+    devices = by_path(macro_devices(FLAT, FLAT))
+
+    assert devices["xdut.x8"].parameter("vds") == "@m.xdut.x8.msky130_fd_pr__pfet_01v8[vds]"
+    assert margins.replica(list(devices.values()))[0].path == "xdut.x8"
+
+
+def test_flatness_is_read_from_the_instances():
+    assert flat_macro(FLAT)
+    assert not flat_macro(TOP)
+
+
+@pytest.mark.parametrize("node, flat, expected", [
+    ("xdut.xcore.sp", True, "xdut.xcore_sp"),
+    ("xdut.xcore.sp", False, "xdut.xcore.sp"),
+    ("xbias.vcmlo", True, "xbias_vcmlo"),
+    ("xdut.outp", True, "xdut.outp"),
+])
+def test_inner_nets_are_named_as_simulated(node, flat, expected):
+    assert inner(node, flat) == expected
+
+
+def test_flat_device_on_two_blocks_fails(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text(FLAT.read_text().replace("X10 xdac_tail0 NDAC VSS", "X10 xdac_tail0 NDAC xcomp_tail"))
+
+    with pytest.raises(NetlistError, match="touches the inner nets of xcomp, xdac"):
+        macro_devices(path, path)

@@ -297,10 +297,10 @@ def test_mixer_deck_runs_the_mixer_bench_on_the_signoff_cells(tmp_path):
     assert not any("netlist/lemixtrim_" in line for line in includes)
 
 
-def test_opened_macro_holds_the_blocks_and_wire_loads():
+def test_opened_schematic_macro_holds_the_four_blocks_and_no_wire_load():
     body = model_bench.opened_macro(ROOT / "netlist" / "lemixtrim.spice")
     assert sum(line.lower().startswith("x") for line in body) == 4
-    assert any(line.lower().startswith("cwgrfp") for line in body)
+    assert not any(line.lower().startswith("c") for line in body)
 
 
 def test_recorded_sigma(tmp_path):
@@ -353,3 +353,45 @@ def test_decision_noise_adds_the_comparator_share_in_quadrature():
         decision_noise_mv(0.0)
     with pytest.raises(ModelError):
         decision_noise_mv(18.4, -1e-9)
+
+
+# the macro that signoff hands a bench
+
+FLAT = Path(__file__).parent / "cases" / "devices_flat.spice"
+CELLS = Path(__file__).parent / "cases" / "devices_cells.spice"
+
+
+def test_opened_flat_macro_names_inner_nets_as_the_schematic_expands():
+    body = model_bench.opened_macro(FLAT)
+
+    assert "X0 xcore.iop GRFP xcore.sp VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15" in body
+    assert "C1 GRFP xcore.ion 0.3e-15" in body
+
+
+def test_opened_schematic_macro_is_left_as_written():
+    body = model_bench.opened_macro(model_bench.TOP)
+
+    assert any(line.split()[-1] == "lemixtrim_core" for line in body)
+    assert not any("xcore." in line for line in body)
+
+
+def test_the_macro_comes_from_the_handed_netlist():
+    from lemixtrim.command import macro_top
+
+    assert macro_top(FLAT) == FLAT
+    assert macro_top(CELLS) is None
+
+
+def test_a_bench_without_the_macro_fails_where_it_needs_it():
+    from lemixtrim.command import includes
+
+    with pytest.raises(NetlistError, match="lists no lemixtrim"):
+        includes(CELLS, None)
+
+
+def test_a_macro_handed_in_the_netlist_is_included_once(tmp_path):
+    from lemixtrim.command import includes
+
+    lines = includes(tmp_path / "header.spice", FLAT, FLAT)
+
+    assert lines == [f'.include "{(tmp_path / "header.spice").resolve()}"', f'.include "{FLAT.resolve()}"']

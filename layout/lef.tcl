@@ -1,0 +1,4 @@
+gds read lemixtrim.gds
+load lemixtrim
+lef write lemixtrim -hide
+quit -noprompt

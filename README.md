@@ -6,9 +6,9 @@ resistor-degenerated NMOS pair with split tails turns the differential RF voltag
 NMOS quad commutates it at the LO rate, and res_high_po loads turn the baseband current back into
 voltage. A 6-bit current-steering DAC sinks a differential current from the loads to cancel the
 output DC offset, and a production search sets its code through static pins. The main figure is
-the output DC offset after trim, within 2 mV. The core, the bias block and the DAC are drawn, and
-every row is judged on their three extractions, joined by estimated wire loads until the top
-level is drawn. The macro can also trim itself: a clocked comparator on the outputs and a
+the output DC offset after trim, within 2 mV. The whole macro is drawn (core, bias block, DAC,
+trim comparator and the top level with its routing, supplies, pins and abstract), and every row is
+judged on its extraction. The macro can also trim itself: a clocked comparator on the outputs and a
 search controller in logic beside the macro find the code in two passes with the comparator's
 inputs exchanged, so that its own offset cancels (section On-chip trim).
 
@@ -408,9 +408,9 @@ no wire loads.
 | lemixtrim_load | two 2.85 um x 18 um res_high_po segments per side, two dummy segments, Rcm of about 65 kohm each in four segments |
 | lemixtrim_bias | tail reference diode (one tail finger) between the two feed fingers, PMOS mirror of w/l 128 at l = 2 um with four dummies, replica stack, NDAC diode, 2 pF coupling MIMs with their top plates on the gates, and 10 kohm Rb |
 | lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, a spare unit and 44 dummy units, steering pairs and local inverters |
-| lemixtrim_comp | trim comparator, not yet drawn: a PMOS cross switch (low-Vt, 1.5 um / 0.35 um), a cascoded NMOS preamp (pair 7.6 um / 0.25 um, 40 uA tail from a four-finger leg on PD switched at its drain, 34 kohm loads), a low-pass of 0.2 pF a side, a StrongARM latch, an SR latch cleared by CEN and an output inverter |
+| lemixtrim_comp | trim comparator: a PMOS cross switch (low-Vt, 1.5 um / 0.35 um), a cascoded NMOS preamp (pair 7.6 um / 0.25 um, 40 uA tail from a four-finger leg on PD switched at its drain, 34 kohm loads), a low-pass of 0.2 pF a side, a StrongARM latch, an SR latch cleared by CEN and an output inverter |
 | lemixtrim_core | gm, quad and loads |
-| lemixtrim | core, bias, DAC and comparator, with estimated wire loads between them |
+| lemixtrim | core, bias, DAC and comparator; it includes their four files, so that LVS of the drawn macro compares against the whole |
 
 The trim controller lemixtrim_sar is synthesisable SystemVerilog (rtl/lemixtrim_sar.sv), placed
 and routed by the kit's stock OpenROAD flow on sky130hd (flow/) beside the macro.
@@ -571,13 +571,14 @@ signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses 
 | `make noise CORNER=tt` | the noise estimate at one corner |
 | `make model CORNER=ss` | the model bench at one corner: block runs, the model and the whole-mixer transient |
 | `make dac` | the DAC block's own bench at tt, ss and ff, and at 40 mismatch samples |
-| `make gds` | the gdstk scripts alone, writing build/lemixtrim_core.gds, build/lemixtrim_bias.gds and build/lemixtrim_dac.gds |
+| `make gds` | the gdstk scripts alone, writing the four blocks (build/lemixtrim_core.gds, _bias, _dac and _comp), the whole macro build/lemixtrim.gds and its abstract build/lemixtrim.lef |
+| `make lef` | the abstract build/lemixtrim.lef, written by Magic from build/lemixtrim.gds |
 | `make layout` | the layouts and `signoff run` on every configuration of kind analog (DRC, LVS, extraction, each block's bench) |
-| `make layout-png` | doc/layout_core.png, doc/layout_bias.png and doc/layout_dac.png from the GDS, each under 150 KB |
+| `make layout-png` | doc/layout_macro.png and the four blocks' pictures (doc/layout_core.png, _bias, _dac and _comp) from the GDS, each under 150 KB |
 | `make crossings` | the mixer, op and DAC benches at the corner crossings |
 | `make schematic` | every bench of signoff/lemixtrim.toml on the blocks' schematics, into build/schematic, and the record results/schematic.csv written from it, outside CI |
 | `make noise-check` | the injected-noise check of the noise method, outside CI (`signoff run noisecheck/lemixtrim_noisecheck.toml`) |
-| `make datasheet` | doc/datasheet.md and its plots from the last runs' reports |
+| `make datasheet` | doc/datasheet.md and its plots from the last runs' reports; a report, record, abstract or picture that it reads is made first where it is missing |
 | `make datasheet-check` | the datasheet's text regenerated into build/ and compared with doc/datasheet.md |
 | `make im2` | the two-tone IM2 run of the extracted mixer with a known load imbalance, outside CI |
 | `make autotrim CORNER=ss` | one on-chip trim at one corner, both fixed-seed samples of signoff/autotrim.toml |

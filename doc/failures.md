@@ -302,3 +302,86 @@ run, so the macro's chain of rows and faults, the longest in `make check`, stret
 are recorded), and `make check` runs the on-chip trim's configuration at a lower priority (nice
 10), so the macro's chain takes the cores that it can use and the on-chip runs fill the rest.
 The clean-clone run of commit 2384f1d then took 24 min 2 s, with the macro's rows in 794 s.
+
+## Core tap strips joined only through the substrate
+
+With the core redrawn and its ring closed round the quad alone, `signoff extract` matched but
+`signoff run signoff/core.toml` failed LVS: a device "reaches the rest of its net only through
+the well or substrate". The tails' and the gm row's tap strips were no longer on the ring, so
+they met VSS only through the substrate. The tails' outer dummy columns now cross the gate-bar
+gap in met1, and met1 straps join the gm row's strips at both ends.
+
+## Core implant over the quad
+
+The first draft of the quad's ring laid one psdm box over the whole ring area, the quad's n+
+diffusion included, and drew 8 KLayout implant overlaps and about 7,000 Magic psd.10b errors.
+The implant now covers the ring strips alone.
+
+## IOP and ION over 25 fF after the first redraw
+
+The first redraw of the core left 25.7 and 25.0 fF on IOP and ION, because the gm drain tracks,
+about 13 um a side, coupled to the substrate and to each other. The tracks moved 1 um apart and
+0.6 um from the tap strip, the quad's source bus and dummies moved off the ring, and the gm
+source metal covers the lower half of each column only, for 24.7 and 24.2 fF. The met1 removed
+adds about 27 ohm a quad switch and 0.7 ohm to the degeneration, which a capacitance-only
+extraction does not see.
+
+## Output bars that loaded OUTN more than OUTP
+
+Once the core's output bars crossed the whole core, OUTP and OUTN coupled by 12.1 fF and the
+GLON strap loaded OUTN 0.38 fF more than OUTP, because it faced the lowest bar. A VSS shield now
+covers the GLON strap, VCMO runs between OUTP and OUTN, and each bar stops at its outermost
+resistor head: 5.8 fF between the outputs, 28.1 fF on each, and the LO lines see both within
+0.01 fF.
+
+## Bias block rules met after the coupling capacitors moved over the devices
+
+Three rules failed in the bias block's first compact cut. The replica's n implant sat 0.32 um
+from the mirror ring's n-tap implant (nsdm.1 asks 0.38 um), and now sits at 0.42 um. The replica
+was centred on an off-grid resistor head, so snapping moved its met1 and mcon edges apart
+(m1.4); that x is snapped first now. The met2 lines to the bottom-edge pins sat 0.14 to 0.22 um
+from the VSS shield sheet, which is wider than 3 um and needs 0.28 um; the sheet is now cut
+from one rectangle, 0.3 um off every signal met2.
+
+## Comparator that decided one way at both signs
+
+The first extracted comparator decided the same way at plus and minus 0.5 mV, with its trip
+point about 2 mV off. The latch's la net had about 1 fF more coupling to clkg and 0.8 fF more
+to CEN than lb, because both buffers stood on one side and the tracks were packed beside
+unrelated nets. The buffers are now mirrored and la and lb run between two clkg tracks with
+mirrored neighbours; the trip point is 0.19 mV at tt.
+
+## Comparator bench that compared with redirections
+
+The comparator's own deck (bench/comp.sp) finds its trip point by bisection in ngspice's
+control language, where `<` and `>` are read as file redirections and vectors made after an
+analysis vanish at the next `tran`. It compares with `lt` and `gt` and makes its vectors
+before the first analysis.
+
+## Macro with VDD shorted to VSS in the bottom strip
+
+The first `signoff extract signoff/macro.toml` reported VDD and VSS shorted. The via stack that
+took the bias block's VDD pin from met2 up to the strip's met4 line had a met3 pad in the path
+of the strip's met3 ground line. The ground line now runs 1.2 um above the VDD line, clear of
+the stack.
+
+## Macro with PD in two pieces
+
+LVS then found the comparator's PD apart from the bias block's. The route from the bias block
+reached the channel between the DAC and the comparator on met4, and the narrow route that
+continued on met3 to the comparator's pin was a second `route` call, which draws no via stack
+where the first ends. The joint has its own stack now.
+
+## Macro strip too close to the bias block's capacitors
+
+DRC of the macro flagged the strip's met3 ground line 1.1 to 1.2 um below the coupling
+capacitors' bottom plates (capm.2b_a in KLayout, capm.11 in Magic, 1.2 and 1.34 um), and a met4
+spacing of 0.295 um between the rf gate's riser and a ground stack in the left channel. The
+strip grew from 2.0 to 2.6 um so the ground line stays 1.49 um from every capm, and the left
+channel's ground shield and lo gate moved 0.1 and 0.2 um right.
+
+## Macro pins past the edge of the box
+
+Magic's abstract placed the ten digital pins 0.15 um below the macro's box, because each channel
+line ended on the edge with its half-width beyond it. The datasheet's pin map takes a pin's side
+from the box edge that it reaches, so each line now ends half a width inside the edge.
