@@ -43,7 +43,7 @@ HEADS = 2 * 2.08
 
 # mim pair on one bottom plate; the outputs land 2.3 um past the caps, as magic keeps other
 # met3 1.34 um from a capm
-CAP_SIDE = 10.0
+CAP_SIDE = 9.4
 CAP_GAP = 0.84
 LANDING = 12.7
 

@@ -61,10 +61,10 @@ xrln1 VDD rln1 VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
 xrln2 rln1 rln2 VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
 xrln3 rln2 on VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
 
-* low-pass against the loads, about 0.2 pf a side for near 8 ns at tt and 9 ns at ss; top
-* plate on the output
-xcfp op VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcfn on VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* low-pass against the loads, about 0.18 pf a side, so that with the drawn wiring (about 14 fF
+* more on each output) it stays near 8 ns at tt and 9 ns at ss; top plate on the output
+xcfp op VSS sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+xcfn on VSS sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 
 * strongarm latch on the low-pass outputs, inputs at l=0.3 since the preamp's gain divides
 * their offset at the pins; the rest near minimum, since it resolves within about 1 ns. the

@@ -38,49 +38,49 @@ regulated, so the macro has no feedback loop to stabilise and no self-biased loo
 
 ## Results
 
-Extracted figures come from `signoff run signoff/lemixtrim.toml`, which simulates the core, the
-bias block and the DAC as Magic extracts them from their drawn layouts (capacitance only), with
-estimated wire loads between the blocks. Its notes name no block as simulated from its netlist.
-Schematic figures come from results/schematic.csv, the committed record that `make schematic`
-writes from its run of `signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model
---schematic --out build/schematic` (made on 2026-12-26 at 01:22 UTC, as the record says), which
-simulates the blocks' schematics as LVS compares them, without their wiring. CI no longer runs
-the schematic column; the datasheet reads the record and says whether its sources have changed
-since. The record predates the comparator and the bias block's PD port, so nine of its sources
-have changed and its figures are those of the macro without them; the extracted figures are
-those of `make check` on the working tree of this step (2026-12-26), with the comparator on the
-outputs. Its 20 fF a side lowers the bandwidth from 233 to 223 MHz at tt and the model's gain
-error grows by 0.05 to 0.07 dB; every other row moves by less than its last digit. Both runs
-use the kit's models with
-junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors and capacitors; ff: 1.98 V,
-85 C, low resistors and capacitors).
+Extracted figures come from `signoff run signoff/lemixtrim.toml`, which simulates the whole macro
+as Magic extracts it from build/lemixtrim.gds (capacitance only), with the real wiring between
+its blocks and the drawn comparator. Its notes read "Configured netlists", which signoff writes
+only when no cell is simulated from its schematic. Schematic figures come from
+results/schematic.csv, the committed record that `make schematic` writes from its run of
+`signoff sim signoff/lemixtrim.toml mixer op trim drift noise dac model --schematic --out
+build/schematic` (made on 2026-12-26 at 01:22 UTC, as the record says), which simulates the
+blocks' schematics as LVS compares them, without their wiring. CI does not run the schematic
+column; the datasheet reads the record and says whether its sources have changed since. The
+record predates the comparator, the bias block's PD port and the redrawn blocks, so many of its
+sources have changed and its figures are those of the macro without them. The extracted figures
+are those of the clean-clone CI run of commit 70e7ebd (2026-12-26). Against the run before the
+top level was drawn (three blocks extracted, the comparator's schematic and estimated wire
+loads), the gain rose by 0.30 to 0.38 dB over the corners with the core's lighter IOP and ION,
+the bandwidth fell from 223, 201 and 255 MHz to 218, 197 and 250 MHz at tt, ss and ff with the
+top level's wiring on the outputs, and the worst trimmed drift rose from 0.58 to 0.73 mV. Both
+runs use the kit's models with junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors
+and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
 
 | Figure | Specification | tt sch. | tt extr. | ss sch. | ss extr. | ff sch. | ff extr. | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.12 | 9.35 | 8.66 | 6.18 | 5.40 | met, extracted |
-| Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 223 | 233 | 201 | 311 | 255 | met, extracted |
-| Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.72 | met, extracted |
-| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.41 | | | | | met, extracted |
-| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.51 | 0.52 | 0.58 | 0.43 | 0.46 | met, extracted |
-| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.5 | 13.2 | 12.4 | 13.0 | 12.6 | 13.3 | met, extracted, estimate |
-| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.199 | 0.110 | 0.113 | met, extracted |
-| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.126 | 0.134 | 0.147 | 0.085 | 0.082 | met, extracted |
-| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.114 | 0.113 | 0.421 | 0.420 | met, extracted |
-| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.184 | 0.185 | 0.081 | 0.082 | 0.303 | 0.303 | met, extracted |
-| Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 18.93 | 18.93 | 20.40 | 20.40 | met, extracted |
-| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 18.94 to 20.23 | 18.94 to 20.23 | 19.31 to 20.44 | 19.31 to 20.44 | met, extracted |
-| Trim direction, code 0 less code 63 with the LO at rest (mV, project row) | at least 20 | 45.1 | 45.1 | 45.7 | 45.8 | 43.6 | 43.5 | met, extracted |
-| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.74 | 0.54 | 0.82 | 0.28 | 0.58 | met, extracted |
-| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.2 | 66.5 | 66.7 | 67.1 | 67.4 | met, model |
-| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 7.86 | 9.89 | 9.47 | 6.46 | 5.98 | met, model |
-| On-chip trim residual, worst of 1000 model draws (mV, project row) | within 2 | | 1.27 | | 1.40 | | 1.22 | met, model |
+| Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.45 | 9.35 | 8.96 | 6.18 | 5.78 | met, whole macro extracted |
+| Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 218 | 233 | 197 | 311 | 250 | met, whole macro extracted |
+| Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.72 | met, whole macro extracted |
+| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.46 | | | | | met, whole macro extracted |
+| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.73 | 0.52 | 0.73 | 0.43 | 0.68 | met, whole macro extracted |
+| DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.5 | 13.0 | 12.4 | 12.9 | 12.6 | 13.1 | met, whole macro extracted, estimate |
+| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.199 | 0.110 | 0.113 | met, whole macro extracted |
+| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.124 | 0.134 | 0.139 | 0.085 | 0.081 | met, whole macro extracted |
+| Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.114 | 0.113 | 0.421 | 0.420 | met, whole macro extracted |
+| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.184 | 0.186 | 0.081 | 0.082 | 0.303 | 0.306 | met, whole macro extracted |
+| Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 18.93 | 18.93 | 20.40 | 20.40 | met, whole macro extracted |
+| Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 18.94 to 20.23 | 18.94 to 20.23 | 19.31 to 20.44 | 19.31 to 20.43 | met, whole macro extracted |
+| Trim direction, code 0 less code 63 with the LO at rest (mV, project row) | at least 20 | 45.1 | 45.1 | 45.7 | 45.8 | 43.6 | 43.5 | met, whole macro extracted |
+| Model gain against the whole-mixer transient (dB) | within 1 | 0.46 | 0.69 | 0.54 | 0.75 | 0.28 | 0.52 | met, whole macro extracted |
+| IIP2 after trim, worst of 1000 model draws (dBm) | at least +40 (stretch) | 67.0 | 67.0 | 66.5 | 66.5 | 67.1 | 67.2 | met, model |
+| Conversion gain that the model predicts (dB, project row) | at least 4 | 8.31 | 8.14 | 9.89 | 9.71 | 6.46 | 6.30 | met, model |
+| On-chip trim residual, worst of 1000 model draws (mV, project row) | within 2 | | 1.24 | | 1.19 | | 1.16 | met, model |
 
-Extraction costs 0.69 to 0.77 dB of gain over the corners. Most of it is the capacitance on IOP
-and ION, about 42 fF each in the core's extraction against the 12 fF that the first cut
-estimated, which shunts RF current at 2.4 GHz before the quad. The model sees the same: its loss
-at those nets grows from 0.35 dB on the schematic to 0.66 dB on the extraction at tt. The bias
-block's and the DAC's extractions add about 0.03 dB to it at tt (7.15 dB with the core alone
-extracted, in the timing runs below).
+Extraction costs 0.39 to 0.40 dB of gain over the corners. Most of it is the capacitance on IOP
+and ION, now 24.7 and 24.2 fF each in the core's extraction against the 12 fF that the first cut
+estimated, which shunts RF current at 2.4 GHz before the quad; at 42 fF, before the core was
+redrawn, extraction cost 0.69 to 0.77 dB.
 
 `make trim-all` on the three extractions (JOBS=3, 2026-12-25, 7 min 10 s) gives an untrimmed
 offset with a sigma of 3.01 mV and a worst sample of -7.09 mV, so the +/-31.5 mV span of the DAC
@@ -181,80 +181,143 @@ The corner crossings that the ranges allow are recorded in doc/crossings.md.
 
 ## Layout
 
-The core (transconductor with its split tails and degeneration, switching quad and loads) is
-drawn by layout/core.py with gdstk as one flat cell of 103.1 um x 77.5 um (7,992 um2), in four
-rows stacked from VSS up to VDD and mirrored about one vertical axis. `make gds` draws it and
-the two other blocks into build/, and `make layout` draws them and runs every configuration of
-kind analog: signoff/core.toml, signoff/bias.toml and signoff/dac.toml. Each passes DRC (the
-kit's KLayout deck and Magic's full rules), LVS (Magic and netgen) and the simulation of its
-extracted block in SIGNOFF PASS. Magic extracts 148 MOSFET fingers (12 of them
-dummies), 18 resistor segments and 379 fF of wiring capacitance, which the per-net table below
-sums from the extracted netlist of that run (build/signoff/core/netlists/lemixtrim_core.spice).
+The whole macro is drawn. layout/macro.py places the four blocks, routes the nets between them
+along listed paths on met2 to met4 (no router), runs the supplies on met5 and labels every pin on
+metal at the edge of the box; `make gds` draws the blocks and the macro into build/, and Magic
+writes the abstract build/lemixtrim.lef from the GDS (`lef write lemixtrim -hide`). The bias block
+lies along the bottom edge with the RF pins on the left edge and the LO pins on the right, so a
+second copy mirrored about the RF edge, as the quadrature pair that follows needs, meets the first
+on one short symmetric RF trunk and takes its own LO phase from its far edge. The core stands
+above the bias block on the RF side, the DAC beside the core and the comparator, turned over, above
+the DAC. The outputs leave at the top edge, and IREF, the supplies and the ten digital pins at the
+bottom edge, the digital lines down a channel beside the LO pins.
+
+![Macro floorplan](doc/layout_macro.png)
+
+| Edge | Pins, with their metal |
+|---|---|
+| left (RF) | RFP (met3, the coupling capacitor's bottom plate), RFN (met2) |
+| right (LO) | LOP (met3), LON (met3) |
+| top | OUTP, OUTN, VCMO (met3) |
+| bottom | VSS, IREF, VDD (met2); TRIM5 to TRIM0, COMP, SWAP, CEN, CLK (met2, 0.6 um pitch) |
+
+The gates leave the bias block's top edge on met4 stubs and reach the core's sides over a band of
+seven met3 tracks, bottom up GLOP, GLON, a ground track, NDAC, PD, NBIAS and GRFN, so the LO
+gates run under a ground track and the RF gate runs above it. GRFP rises straight up the left
+channel beside GLOP with a grounded met4 shield between them, and GRFN and GLON rise in the gap
+between the core and the DAC with a second shield beside GLON. The DAC's outputs rise in that gap
+to a bus along the top edge, which feeds the top-edge pins and the comparator's inputs. PD runs
+from the bias block's top edge up the gap and along the lowest of eleven tracks between the DAC
+and the comparator, under the six trim lines and the comparator's four digital lines, which turn
+down the channel. The supplies run on met5: VDD down the channel to the bias block's VDD pin, along
+the top edge to the core's and the comparator's bars and across to the DAC's; VSS from the bias
+block's shield sheet along a strip under the bias block, up the channel to the ground track and
+from it to the core's ring, the DAC's ring, the comparator's bar and the two shields.
+
+`signoff run signoff/macro.toml` holds the macro alone: DRC (the kit's KLayout deck and Magic's
+full rules), LVS of the flattened layout against netlist/lemixtrim.spice, which includes its four
+blocks, extraction, the abstract's check, the area row and the conversion gain from the pins at
+every corner, and the planted fault vcmo_riser_on_outn (the VCMO riser dropped onto the core's
+OUTN bar), which LVS catches.
+
+| Cell | Script | Size | Area | Wiring capacitance | Own row (tt, ss, ff) |
+|---|---|---|---|---|---|
+| lemixtrim (macro) | layout/macro.py | 155.8 um x 156.8 um | 24,425 um2 | 3,049 fF | macro_conversion_gain, at least 4 dB: 7.45, 8.96, 5.78 dB; macro_area, at most 25,000 um2 |
+| core | layout/core.py | 51.8 um x 71.2 um | 3,689 um2 | 381 fF | core_conversion_gain, at least 4 dB: 7.96, 9.40, 6.35 dB |
+| bias | layout/bias.py | 144.4 um x 40.2 um | 5,812 um2 | 1,558 fF | bias_replica_current, 18.8 to 20.8 uA: 19.84, 18.93, 20.40 uA |
+| DAC | layout/dac.py | 85.8 um x 60.7 um | 5,210 um2 | 546 fF | dac_step, 0.7 to 1.5 mV: 1.029, 1.094, 0.934 mV |
+| comparator | layout/comp.py | 44.6 um x 36.4 um | 1,623 um2 | 240 fF | comp_delay_drawn, at most 5 ns: 1.21, 2.34, 0.86 ns |
+
+The figures are those of `signoff run` on each configuration (report.json of build/signoff/macro,
+core, bias, dac and comp), every one in SIGNOFF PASS. The four blocks take 16,334 um2, 67 %
+of the macro's box; the rest is the routing band over the bias block (6.3 um), the channels beside
+the core (4 um and 6.6 um), the tracks under the comparator (8.3 um), the digital channel (7.6 um),
+the strip under the bias block (2.6 um) and the empty area above the core, where the outputs rise.
+
+### Area
+
+Before this step the three drawn blocks alone took 24,838 um2. Each recovery is the change of
+its block's box, in `signoff run` on its configuration.
+
+| Change | Area recovered |
+|---|---|
+| Core: tails in four sub-rows of 22 fingers near the gm row's width, the loads and common-mode resistors beside the quad inside a ring closed round it (103.1 x 77.5 um to 51.8 x 71.2 um) | 4,303 um2 |
+| Bias block: the four coupling capacitors over its devices instead of a 39.1 um tier above them, over a VSS met2 shield sheet | 5,568 um2 |
+| Bias block: the reference row beside the DAC's diode row, the replica and resistors over the mirror, the gate resistors in the capacitors' top margin | 339 um2 |
+| Bias block: the coupling capacitors reshaped to 26 x 37 um so all seven MIMs fit one row (2.04 um wider) | -82 um2 |
+
+The core's IOP and ION now carry 24.7 and 24.2 fF of wiring (42.2 and 41.5 fF before), within
+25 fF, and its own gain on the extraction rose from 7.76, 9.22 and 6.12 dB to 7.96, 9.40 and
+6.35 dB at tt, ss and ff. The shield sheet under the coupling capacitors adds 75 to 87 fF from
+each RF and LO pin to VSS, on the 50 ohm side of the capacitors (RFN and LON 9 fF more than RFP
+and LOP, from their lines along the bottom edge), and 0.5 to 1.3 fF on the gates.
+
+### Core
+
+The core (transconductor with its split tails and degeneration, switching quad and loads) is one
+flat cell of three rows stacked from VSS up (the tails, the gm pair and the quad), with the loads
+on the quad's flanks, mirrored about one vertical axis. Magic
+extracts 152 MOSFET fingers and 20 resistor segments; the per-net table below sums the extracted
+netlist of `signoff run signoff/core.toml` (build/signoff/core/netlists/lemixtrim_core.spice).
 
 ![Core layout](doc/layout_core.png)
 
 | Row, bottom up | Contents | Matching |
 |---|---|---|
-| tails (101.9 x 16.8 um) | M3 and M4, 40 fingers of 7 um x 2 um each, in two sub-rows of pairs that share a drain | pairs ABBA in the lower sub-row and BAAB in the upper one, one dummy finger at each end of each |
-| gm pair (47.8 x 9.5 um) | M1 and M2, 20 fingers of 3.2 um x 0.15 um each, in units that share a drain, and the four Rdeg segments on the axis | units ABBA, mirrored about the axis with P and N exchanged, dummies at the ends |
-| quad (9.2 x 26.7 um) | M5 to M8, 4 fingers of 9 um each, in two-finger units | cross-coupled 2 x 2, so each LO phase and each pair has its centroid on the axis; every LO bar crosses two OUTP and two OUTN columns at right angles |
-| loads (27.7 x 24.3 um) | RLP and RLN, two 2.85 um x 18 um segments each, and the Rcm snakes of four 0.35 um x 15.3 um segments | segments A B B A between dummy segments, Rcm flanking |
-
-A p-tap ring on VSS surrounds the three NMOS rows, stepped in from the width of the tails to that
-of the gm pair, and the tails' top strip separates them from the gm pair. Nets pass from row to
-row on met3 risers. The core's own bench (`signoff sim signoff/core.toml core`, gates driven
-through 50 ohm from the bias block's common modes, NBIAS from a bench diode) gives 7.76, 9.22
-and 6.12 dB on the extraction at tt, ss and ff (`signoff run signoff/core.toml`), against a
-project row of at least 4 dB.
+| tails | M3 and M4, 40 fingers of 7 um x 2 um each, in four sub-rows of 22 fingers (20 active, a dummy at each end) | drain slots ABBAABBAAB, BAABBAABBA, ABBAABBAAB, BAABBAABBA: each pair of sub-rows a common centroid, the four point-symmetric |
+| gm pair | M1 and M2, 20 fingers of 3.2 um x 0.15 um each, in units that share a drain, and the four Rdeg segments on the axis | units ABBA, mirrored about the axis with P and N exchanged, dummies at the ends |
+| quad and loads | M5 to M8, 4 fingers of 9 um each, in a p-tap ring closed round them; RLP and RLN (two 2.85 um x 18 um segments each) and the Rcm snakes on the quad's flanks | quad cross-coupled 2 x 2 on the axis; loads dummy, OUTN, OUTP, dummy outwards from the ring on both flanks |
 
 | Net | Extracted capacitance to VSS (fF) | All wiring capacitance (fF) |
 |---|---|---|
-| IOP, ION | 5.7, 5.4 | 42.2, 41.5 |
-| OUTP, OUTN | 3.0, 3.0 | 28.8, 26.0 |
-| GRFP, GRFN | 6.8, 6.9 | 29.4, 29.9 |
-| GLOP, GLON | 4.7, 4.7 | 9.9, 9.4 |
-| SP, SN | 22.2, 26.5 | 101.8, 105.0 |
+| IOP, ION | 4.99, 4.69 | 24.72, 24.22 |
+| OUTP, OUTN | 5.85, 3.41 | 28.07, 28.12 |
+| GRFP, GRFN | 4.20, 4.26 | 15.30, 15.28 |
+| GLOP, GLON | 7.37, 7.99 | 13.64, 13.95 |
+| SP, SN | 23.74, 27.52 | 106.06, 109.64 |
 
-### Bias block and DAC
+Met1 was taken off parts of the drain and source columns to bring IOP and ION within 25 fF; that
+adds about 27 ohm to each quad switch and 0.7 ohm to the 42 ohm degeneration, which the
+capacitance-only extraction does not see.
 
-| Block | Script | Size | Area | Extracted devices | Wiring capacitance | Own row (tt, ss, ff) |
-|---|---|---|---|---|---|---|
-| core | layout/core.py | 103.1 um x 77.5 um | 7,992 um2 | 148 MOSFET fingers, 18 resistor segments | 379 fF | core_conversion_gain, at least 4 dB: 7.76, 9.22, 6.12 dB |
-| bias | layout/bias.py | 142.4 um x 81.7 um | 11,636 um2 | 114 MOSFET fingers, 7 resistors, 7 MIMs | 1,111 fF | bias_replica_current, 18.8 to 20.8 uA: 19.84, 18.93, 20.40 uA |
-| DAC | layout/dac.py | 85.8 um x 60.7 um | 5,210 um2 | 132 MOSFET fingers | 546 fF | dac_step, 0.7 to 1.5 mV: 1.029, 1.094, 0.934 mV |
+### Bias block, DAC and comparator
 
-The figures are those of `signoff run` on each configuration (report.json of build/signoff/core,
-bias and dac). The PMOS mirror's gate PD is now a pin of the bias block, on its met3 riser, for
-the comparator's own bias leg; the bias block still passes DRC, LVS and its row with it.
-
-The bias block's four 2 pF coupling capacitors (31 um x 31 um) run along the edge that faces
-the core, the RF pair on the left and the LO pair on the right, with the four Rb between the
-pairs, each pair's two side by side. Each Cc has its met3 bottom plate on its pin and its met4
-top plate on the gate net, so the bottom plate's larger parasitic to the substrate loads the
-50 ohm source and not the gate. Below them the PMOS mirror (xmp0, xmp1 and xmp2, 8 um x 2 um
-fingers) sits in one n-well inside an n-tap ring on VDD, in two rows of finger pairs in
-A B C B A units, so the 2 : 2 : 1 ratio shares one centroid, with a dummy at each row end.
-CNB, CRF and CLO sit over the mirror, with only met1 and met2 under them. The NMOS devices sit in
-a p-tap ring on VSS: xmdac (22 fingers of 7 um x 4 um) in its own row with a dummy at each end,
-and above it a dummy, one xmn1 finger, xmref, the other xmn1 finger and a dummy, with xmrep at
-the row's end. The row leaves room for xmref to grow to 40 fingers, which the planted
-tail-reference fault draws. R_lo, R_tail and R_nb are straight 0.69 um segments side by side.
-VCMRF, VCMLO, PD and VT are labelled, so the extraction keeps the names that the benches probe.
+The bias block's seven MIMs stand in one row over its devices, 1.22 times the MIMs' own area: RFP
+and RFN on the left, CNB under CRF and CLO in the middle, LON and LOP on the right. Each 2 pF
+coupling capacitor (26 um x 37 um) has its met3 bottom plate on its pin and its met4 top plate on
+the gate, and a VSS met2 sheet lies between the bottom plates and the devices, which use only li
+and met1 beneath it. The PMOS mirror (xmp0, xmp1 and xmp2, 8 um x 2 um fingers) sits in one n-well
+in two rows of finger pairs in A B C B A units with a dummy at each end, and the NMOS devices in a
+p-tap ring beneath it. The gates, NBIAS, PD and NDAC leave on met4 stubs at the top edge, IREF,
+VDD and VSS at the bottom edge. The RF side mirrored onto the LO side matches exactly on the
+capacitor, top-plate, via and resistor layers.
 
 The DAC's 63 unit sinks (7 um x 4 um) and one spare sit in an array of 4 x 16 slots inside a
-ring of 44 dummy units, two units to a diffusion with a shared source, so every unit has its
-own drain. One quadrant is mirrored about both axes, so bits 5 to 2 have their centroids exactly
-on the array's centre. In the centre four slots, bit 1 takes one diagonal, and bit 0 and the
-spare take the other. Each row carries one met2 track per bit, joined across the rows on met3 up
-to that bit's steering pair. The steering pairs and their inverters stand in one row above the
-array, and OUTP and OUTN leave on met3 at the edge that faces the core's loads. The spare unit
-has its gate, drain and source on VSS, as the dummies do. Over 40 mismatch samples at tt on the
-extraction (`signoff sim signoff/dac.toml dac --corner tt --samples 40`) the DAC stays
-monotonic, its largest DNL is 0.276 LSB and its carry DNL has a sigma of 0.122 LSB.
+ring of 44 dummy units, two units to a diffusion with a shared source. One quadrant is mirrored
+about both axes, so bits 5 to 2 have their centroids exactly on the array's centre; bit 1 takes
+one diagonal of the centre four slots, and bit 0 and the spare the other. The steering pairs and
+their inverters stand in one row above the array, and OUTP and OUTN leave on met3 at the edge that
+faces the core. Over 40 mismatch samples at tt on the extraction (`signoff sim signoff/dac.toml dac
+--corner tt --samples 40`) the DAC stays monotonic, its largest DNL is 0.276 LSB and its carry DNL
+has a sigma of 0.122 LSB.
+
+The comparator is drawn in four rows with met2 tracks between them and met1 jumpers across
+them. The cross switch is one low-Vt strip (ap, INP, an, INN, ap) along the bottom edge with the
+input pair directly above it in common centroid (ABBA between two dummies), so each input runs
+about 2.9 um of met1 to its switch and ap and an reach the gates in li; the cascodes, loads, the
+two 10 um x 10 um MIMs over one shared VSS bottom plate, the StrongARM latch, the cross switch
+and the first two buffer stages are symmetric about one vertical axis. INP and INN leave at the
+bottom edge, CLK, CEN, SWAP, PD and COMP at the top edge, VDD and VSS at the left edge; the macro
+turns it over, so its inputs face the output bus. Its extraction holds 0.94 and 0.69 fF of
+wiring on ap and an and 0.34 and 0.35 fF on INP and INN, and its load on each output is 18.9 to
+19.1 fF over the corners against 20 fF. The single-contact switch and drain columns add about
+0.5 to 0.8 kohm to each switch path, which the capacitance-only extraction does not see.
 
 ![Bias block layout](doc/layout_bias.png)
 
 ![DAC layout](doc/layout_dac.png)
+
+![Comparator layout](doc/layout_comp.png)
 
 ## Operating point
 
@@ -665,19 +728,22 @@ check that `make noise-check` runs outside CI (section Noise figure).
 
 ## Faults
 
-Five deliberate faults are planted by signoff in a copy of the project, from four patches under
-tests/faults/. In signoff/lemixtrim.toml, crossing the DAC outputs at the top level must fail
-the project row trim_direction, the differential output at code 0 less that at code 63 with
-the LO at rest (caught at -45.8 to -43.5 mV). A tail reference diode drawn with 40 fingers like a
-tail, in both layout/bias.py and the bias block's netlist and rebuilt by `make gds`, must fail
-the typical conversion gain on the extraction (caught at -31.4 dB), and the same patch in a
-second entry must fail the project row on the model's own predicted gain (caught at
--25.6 to -21.3 dB over the corners), so the model follows the transistors rather than a constant.
-In signoff/core.toml, one met3 riser of SP drawn with its lower via on the tails' SN bar,
-rebuilt by `make gds`, must fail LVS. In signoff/autotrim.toml, the controller's pass B taking
-the comparator's decision without inverting it must fail the row on the controller bench's
-failures (caught with 2933 failures). The figures are those of the faults checks of the last
-`signoff run` of each configuration.
+Six deliberate faults are planted by signoff in a copy of the project, from five patches under
+tests/faults/. In signoff/lemixtrim.toml, the DAC's outputs crossed at the top level, in
+netlist/lemixtrim.spice and layout/macro.py alike and rebuilt by `make gds`, must fail the
+project row trim_direction, the differential output at code 0 less that at code 63 with the LO
+at rest (caught at FAULT_DAC mV). A tail reference diode drawn with 40 fingers like a tail, in
+both layout/bias.py and the bias block's netlist and rebuilt by `make gds`, must fail the typical
+conversion gain on the extraction (caught at FAULT_TAIL dB), and the same patch in a second entry
+must fail the project row on the model's own predicted gain (caught at FAULT_MODEL dB over the
+corners), so the model follows the transistors rather than a constant. The wider reference row
+grows out of the bias block's RF edge, and the macro places that block by its RF pins' plate, so
+the faulted macro still matches its netlist and the extraction carries the slip. In
+signoff/core.toml, one met3 riser of SP drawn with its lower via on the tails' SN bar must fail
+LVS, and in signoff/macro.toml the VCMO riser dropped onto the core's OUTN bar must fail LVS. In
+signoff/autotrim.toml, the controller's pass B taking the comparator's decision without
+inverting it must fail the row on the controller bench's failures (caught with 2933 failures).
+The figures are those of the faults checks of the last `signoff run` of each configuration.
 
 ## Documents
 

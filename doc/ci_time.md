@@ -115,3 +115,26 @@ as follows on this machine.
 
 The CI run of the rows fell from 1080 s to 629 s. The faults took 14 s more, because the
 tail-reference fault's model reruns now hold the 24 phases too.
+
+## The whole macro extracted
+
+Once signoff/lemixtrim.toml listed the macro with its layout, every bench simulates the flat
+extraction of the whole macro, with its top-level wiring and the drawn comparator, where it had
+simulated the three drawn blocks, the comparator's schematic and the estimated wire loads. Each
+bench was run once at tt before and after, the two side by side on the 8-core machine
+(`signoff sim signoff/lemixtrim.toml BENCH --corner tt --samples 0`, before in a worktree of
+commit 47b846c, after in the working tree of this step, 2026-12-26, beside two other runs):
+
+| Bench | Before (s) | After (s) | Change |
+|---|---|---|---|
+| mixer | 92 | 107 | +16 % |
+| op | 14.8 | 17.9 | +21 % |
+| trim, one run | 47 | 61 | +30 % |
+| drift, one run | 77 | 87 | +13 % |
+| dac | 2.5 | 2.8 | +14 % |
+| noise | 128 | 146 | +15 % |
+| model | 214 | 243 | +14 % |
+
+The flat extraction holds about a fifth more elements than the four blocks' own extractions
+together (1,220 lines against 1,000 in the noise bench's cells), the top level's 324 fF of
+wiring among them.

@@ -385,3 +385,48 @@ channel's ground shield and lo gate moved 0.1 and 0.2 um right.
 Magic's abstract placed the ten digital pins 0.15 um below the macro's box, because each channel
 line ended on the edge with its half-width beyond it. The datasheet's pin map takes a pin's side
 from the box edge that it reaches, so each line now ends half a width inside the edge.
+
+## Comparator input capacitance over its budget once drawn
+
+The first drawn comparator loaded each output with 22.76 fF against the row's 20 fF (17.9 fF on
+its schematic). Each input ran 7.5 um of met1 across the VDD rail to a switch at the top of the
+PD leg's row, and ap and an ran about 5 um more through the gate channel across five or six met2
+tracks, with interleaved gate pads (4.1 fF of wiring on ap). The cross switch and the pair moved
+to the bottom edge, ap and an reach the gates in li, and the rail stops short of the pins:
+19.99 fF. The rest came from li-only diffusion columns with one contact where no current flows
+or a cascode follows, notched ap ends and the split rail, for 18.87, 18.95 and 19.10 fF at tt, ss
+and ff.
+
+## Comparator offset spread larger on the extraction
+
+On the same five fixed seeds the comparator's offset has a sigma of 3.97 mV on its schematic and
+6.13 and then 6.30 mV at tt on its first and second drawn cuts, against the row's 3.75 mV (the
+row was already open on the schematic). The offset row itself still holds every sample inside
+15 mV, and the exchange cancels the offset. The cause of the rise has not been found; the
+extracted fingers draw their mismatch one by one, the dummies are off, and the systematic trip
+point is 0.18 mV. The row stays on signoff/pending.
+
+## Tail-reference fault that no longer fitted the macro
+
+With the top level drawn, the tail-reference fault's two rows could not be judged: its bias
+block grows by 87 um where the 40-finger reference row runs out past the block's RF edge, and
+the macro placed every block by its box, so the faulted block moved right under the channel and
+the LO pins, and the extraction failed with VSS shorted to LOP, LON and TRIM5. The macro now
+places the bias block by its RF pins' plate, so a wider row grows out of the macro's RF edge
+without moving any pin, and the faulted macro matches its netlist again.
+
+## Datasheet record reader that refused failed runs
+
+A reader merged from the two sample records would have rejected a `make autotrim-all` record
+that holds a failed run, which autotrim_runs writes as the seed, empty figures and the reason.
+Such a line now reads as a failure with its reason, and a test case covers it.
+
+## Comparator settling at ss past its limit once drawn
+
+The first clean-clone CI run with the drawn comparator (commit 70e7ebd) failed one row: the error
+at the strobe after a 16 LSB step was 0.102 LSB at ss against 0.1 (0.063 LSB on the schematic).
+Magic counts about 14 fF more on each low-pass output beside the MIM, so the low-pass slowed
+from 9.4 to 10.0 ns at ss. The MIMs went from 10 um to 9.4 um a side, which brings the low-pass
+back to 8.9 ns at ss and the error to 0.048 LSB (`signoff sim signoff/autotrim.toml comp_loop
+--corner ss`); the LO ripple at the latch rose to 2.9 uV against 50, and the low-pass's kT/C
+share rises by about 6 %.
