@@ -13,11 +13,11 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 DRIFT_POINTS = ((1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85))
 
-# 10 ps steps put about 40 points in each lo period, the first 10 ns settle the
+# 20 ps steps put about 20 points in each lo period, the first 10 ns settle the
 # output poles, and 10 to 20 ns holds exactly 24 periods of the 2.4 GHz lo. Against
-# 5 ps, 3 samples and the nominal devices at each corner moved no offset by more
-# than 1.4 uV and no code, at about half the time (doc/ci_time.md)
-TRAN = "tran 2p 20n 0 10p"
+# 10 ps, 3 samples and the nominal devices at each corner moved no offset by more
+# than 8.9 uV and no code, at about two thirds of the time (doc/ci_time.md)
+TRAN = "tran 2p 20n 0 20p"
 WINDOW = "from=10n to=20n"
 
 def point_name(vdd, temp):

@@ -80,7 +80,7 @@ def test_known_offset_trims_to_its_code(tmp_path):
     assert values["offset_after_mv"] == pytest.approx(-0.3, abs=0.01)
     assert values["offset_after_abs_mv"] == pytest.approx(0.3, abs=0.01)
     assert (tmp_path / "run" / "trim.cir").is_file()
-    assert "tran 2p 20n 0 10p" in (tmp_path / "run" / "trim.log").read_text()
+    assert "tran 2p 20n 0 20p" in (tmp_path / "run" / "trim.log").read_text()
 
 
 @pytest.mark.parametrize("native, before, code, after", [(35.5, 35.0, 63, 4.0), (-34.5, -35.0, 0, -3.0)])

@@ -530,43 +530,45 @@ with the other sign. On edge 42 the code becomes (cA + cB + 1) >> 1, CEN and SWA
 rises: 43 clocks, 0.86 us at 50 MHz. The comparator's static offset cancels, and the code lies
 within one LSB of the null.
 
-The comparator (netlist/lemixtrim_comp.spice) reads OUTP and OUTN through a PMOS cross switch
-into a cascoded NMOS preamp with a gain of 10 to 14, low-passes the preamp's outputs at 6.2 to
-9.4 ns, and decides in a StrongARM latch whose SR latch holds COMP until the next strobe. Its
-40 uA tail comes from a leg of its own on the bias block's mirror gate PD, switched at its drain,
-so the DAC's NDAC node never sees it. From `signoff run signoff/autotrim.toml` (2026-12-26, the
-comparator from its schematic, the rest extracted; the mismatch set of 5 samples ran at every
-corner in that run and in the clean-clone CI run of commit 6258db8, with the same figures, and
-CI now runs it at tt alone):
+The comparator (netlist/lemixtrim_comp.spice, drawn by layout/comp.py) reads OUTP and OUTN
+through a PMOS cross switch into a cascoded NMOS preamp with a gain of 10 to 13, low-passes the
+preamp's outputs at 5.9 to 8.9 ns, and decides in a StrongARM latch whose SR latch holds COMP
+until the next strobe. Its 40 uA tail comes from a leg of its own on the bias block's mirror gate
+PD, switched at its drain, so the DAC's NDAC node never sees it. From `signoff run
+signoff/autotrim.toml` in the clean-clone CI run of commit d5f5a8b (2026-12-26), on the whole
+macro as Magic extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| own offset, 5 samples (mV) | -4.33 to 6.72 | -5.01 to 6.88 | -3.18 to 6.29 | within 15 |
-| offset sigma, 5 samples (mV) | 3.97 | 4.34 | 3.45 | 3.75, on signoff/pending |
-| offset left after the exchange, 5 samples (uV) | within 1.5 | within 1.5 | within 1.5 | 100 |
-| decision delay at 0.5 mV past the trip point (ns) | 0.61 | 1.46 | 0.44 | 5 at ss |
-| supply current, CEN high / low (uA) | 43.2 / 0.017 | 43.3 / 0.012 | 43.5 / 0.44 | 60 / leakage |
-| input capacitance, larger pin (fF) | 19.4 | 19.7 | 19.4 | 20 |
-| kickback at the inputs through 1.1 kohm (uV) | 0.22 | 0.16 | 0.43 | 500 |
-| preamp gain | 12.0 | 13.9 | 10.0 | 10 |
-| settling at the strobe, 16 LSB step / 32 LSB jump (LSB) | 0.0015 / 0.0026 | 0.063 / 0.0019 | 0.038 / 0.0046 | 0.1 at ss |
-| output step at the first decision after CEN rises (LSB) | 0.0046 | 0.0044 | 0.0053 | 0.05 |
-| output step 15 to 25 ns after CEN falls (LSB) | 0.069 | 0.094 | 0.052 | printed |
-| LO ripple at the latch, input-referred (uV) | 0.34 | 0.20 | 0.49 | 50 |
-| noise at a decision (uV rms) | 156 | 141 | 174 | 150, on signoff/pending |
-| of which the running mixer's (uV) | 99 | 94 | 101 | |
-| the cross switch's (uV) | 58 | 57 | 64 | |
-| the preamp's (uV) | 104 | 88 | 125 | |
-| the low-pass's kT/C (uV) | 16 | 11 | 22 | |
+| own offset, 5 samples at tt (mV) | -9.51 to 5.81 | | | within 15 |
+| offset sigma, 5 samples at tt (mV) | 6.39 | | | 3.75, on signoff/pending |
+| offset left after the exchange, 5 samples at tt (uV) | within 1.53 | | | 100 |
+| decision delay at 0.5 mV past the trip point (ns) | 1.21 | 2.22 | 0.86 | 5 at ss |
+| supply current, CEN high / low (uA) | 45.8 / 0.020 | 41.3 / 0.014 | 49.5 / 0.445 | 60 / leakage |
+| input capacitance, larger pin (fF) | 18.9 | 19.0 | 19.1 | 20 |
+| kickback at the inputs through 1.1 kohm (uV) | 1.03 | 0.84 | 1.48 | 500 |
+| preamp gain | 12.0 | 13.2 | 10.6 | 10 |
+| low-pass time constant (ns) | 7.40 | 8.93 | 5.93 |  |
+| settling at the strobe, 16 LSB step / 32 LSB jump (LSB) | 0.009 / 0.0036 | 0.048 / 0.0028 | 0.041 / 0.0055 | 0.1 at ss |
+| output step at the first decision after CEN rises (LSB) | 0.0014 | 0.0015 | 0.0007 | 0.05 |
+| output step 15 to 25 ns after CEN falls (LSB) | 0.069 | 0.097 | 0.050 | printed |
+| LO ripple at the latch, input-referred (uV) | 4.82 | 2.91 | 6.58 | 50 |
+| noise at a decision (uV rms) | 161 | 146 | 177 | 150, on signoff/pending |
+| of which the running mixer's (uV) | 104 | 97 | 105 |  |
+| the cross switch's (uV) | 60 | 58 | 65 |  |
+| the preamp's (uV) | 106 | 91 | 124 |  |
+| the low-pass's kT/C (uV) | 16 | 12 | 21 |  |
 
 The noise is an estimate: the comparator's shares come from .noise with the latch reset, from
 1 MHz (slower noise holds through both passes and cancels with the offset) to 10 GHz, referred by
-the preamp's gain; the mixer's share is the noise bench's own output noise (18.5, 19.1 and
-16.8 nV/sqrt(Hz)) through the comparator's transfer from a 1.1 kohm, 0.5 pF source. The
-comparator misses the noise budget by 4 to 16 % at tt and ff, because its input pair is held to
-the 20 fF load budget and its low-pass to the settling at ss (doc/failures.md).
+the preamp's gain; the mixer's share is the noise bench's own output noise through the
+comparator's transfer from a 1.1 kohm, 0.5 pF source. The comparator misses the noise budget at
+tt and ff, because its input pair is held to the 20 fF load budget and its low-pass to the
+settling at ss (doc/failures.md). Drawn, its offset spread over the 5 samples is 6.39 mV against
+3.97 mV on its schematic, for a cause not yet found; every sample stays inside the 15 mV that the
+DAC's span leaves it, and the exchange cancels it.
 
-The whole loop runs in ngspice: the macro on transistors with the controller's RTL in d_cosim
+The whole loop runs in ngspice: the whole extracted macro with the controller's RTL in d_cosim
 under Icarus, kit sky130hd buffers at transistor level between the bridges and the pins with
 estimated wire loads, a 50 MHz clock through 50 ohm, the LO running, the RF quiet and 0.5 pF on
 each output. CI runs two fixed-seed mismatch samples a corner (signoff takes no fewer than two
@@ -574,18 +576,18 @@ for a row over samples), at the corner's own supply and temperature, from the sa
 
 | Corner | Sample | cA | cB | Final code | Offset after trim (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 31 | 31 | 31 | 0.490 |
-| tt | 2 | 24 | 31 | 28 | -0.137 |
-| ss | 1 | 31 | 31 | 31 | 0.463 |
-| ss | 2 | 24 | 30 | 27 | 0.651 |
-| ff | 1 | 31 | 31 | 31 | 0.489 |
-| ff | 2 | 24 | 32 | 28 | 0.068 |
+| tt | 1 | 25 | 29 | 27 | 0.655 |
+| tt | 2 | 28 | 28 | 28 | 0.538 |
+| ss | 1 | 25 | 29 | 27 | 0.387 |
+| ss | 2 | 28 | 28 | 28 | 0.366 |
+| ff | 1 | 25 | 30 | 28 | -0.037 |
+| ff | 2 | 28 | 28 | 28 | 0.635 |
 
 Every run took 43 clocks. The model runs the same two-pass search on its 1000 offset draws, with
 the comparator's offset drawn at its budget (15 mV at 4 sigma), its decision noise (the model's
 own output noise over the low-pass's bandwidth with the comparator's 140 uV, 169 to 177 uV in
-all) and the settling lag at the strobe: worst residual 1.27, 1.40 and 1.22 mV at tt, ss and ff,
-median 0.31, 0.32 and 0.28 mV (`signoff run signoff/lemixtrim.toml`, same day).
+all) and the settling lag at the strobe: worst residual 1.24, 1.19 and 1.16 mV at tt, ss and ff,
+median 0.31, 0.33 and 0.28 mV (`signoff run signoff/lemixtrim.toml` in the same CI run).
 
 `make autotrim-all` ran the loop on 30 mismatch samples at tt (signoff's seeds 1 to 30, four at
 a time beside a full `make check`, 2026-12-26, 75 min) and recorded each in
@@ -716,6 +718,14 @@ the mend changed lemixtrim/command.py, one of the schematic record's sources, an
 lists those that changed. The datasheet was regenerated in commit 653d466, and `make
 datasheet-check pending` on that clone's build, pulled to 653d466, then matched; `.ci/run` was
 not run again whole on 653d466.
+
+With the whole macro drawn, every run simulates its flat extraction, about a fifth larger than
+the blocks' own extractions together, so each bench run at tt takes 13 to 30 % longer (the table
+in doc/ci_time.md). `.ci/run` on a clean clone of commit d5f5a8b with an empty HOME took 30 min
+30 s (`make check` 1830 s) with every configuration ending as it should. The trim and drift
+transients then went from a 10 ps to a 20 ps maximum step, which changed no code and moved no
+offset by more than 8.9 uV on 12 runs and takes about a third off each of their 63 runs in CI
+(doc/ci_time.md). CI_FINAL
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -138,3 +138,28 @@ commit 47b846c, after in the working tree of this step, 2026-12-26, beside two o
 The flat extraction holds about a fifth more elements than the four blocks' own extractions
 together (1,220 lines against 1,000 in the noise bench's cells), the top level's 324 fF of
 wiring among them.
+
+The clean-clone CI run of commit d5f5a8b, the first with every row on the whole extraction and
+every signoff run as it should end, took 30 min 30 s (`make check` 1830 s of it, all on an
+8-core machine kept busy throughout, with signoff/lemixtrim.toml done at 24 min and
+signoff/autotrim.toml at the end), past the 30-minute aim.
+
+## Trim and drift transients at a 20 ps maximum step
+
+The saving named for that run is the trim and drift transients' maximum step, from 10 ps to 20 ps.
+The drift bench (a trim at 27 C and 1.8 V, then the four drift points) was run at 20 ps on the
+nominal devices and samples 1 to 3 at each corner (`signoff sim signoff/lemixtrim.toml drift
+--corner tt,ss,ff --samples 3 -j 8` in a copy of commit d5f5a8b whose lemixtrim/trim.py had
+`tran 2p 20n 0 20p`, 140 s for the 12 runs) and compared, by a script over each run's
+command.log, with the same runs at 10 ps in that commit's clean-clone CI run:
+
+| Corner | Codes, nominal and samples 1 to 3 | Largest offset change, nominal and samples 1 to 3 (uV) |
+|---|---|---|
+| tt | 30, 28, 29, 32 | 3.73, 1.88, 7.94, 5.62 |
+| ss | 30, 28, 29, 32 | 4.41, 6.52, 8.88, 5.01 |
+| ff | 30, 28, 28, 32 | 2.99, 1.58, 8.89, 7.89 |
+
+Every run chose the same code at both steps, and no offset (after trim, and at each drift point)
+moved by more than 8.89 uV, within the 10 uV that the plan allows; the saturation margins moved
+by at most 2 mV. One drift run at tt alone took 107 s at 10 ps and 72 s at 20 ps, side by side,
+so the 20 ps step is kept and takes about a third off each of the 30 trim and 33 drift runs.
