@@ -164,10 +164,11 @@ This step, which draws the bias block and the DAC, covers finding 15.
      - Every bench was timed at tt without and with each drawn block before its layout key was
        set, and the clean-clone CI time is recorded. The DAC-crossed fault aims at the project
        row trim_direction, one op run a corner.
-     - The timing table of the README and its CI time (22 min 33 s on a clean clone of commit
-       0a72da3, after the model's pin-driven macro moved out of its sweep deck); the
-       ``dac_crossed`` fault of signoff/lemixtrim.toml against spec:trim_direction. The on-chip trim's short CI set and
-       its make target come with that step.
+     - The timing tables of the README and doc/ci_time.md, the last one with each bench before
+       and after the whole macro's layout key, and the clean-clone CI time of each step (the last
+       in doc/ci_time.md); the ``dac_crossed`` fault of signoff/lemixtrim.toml against
+       spec:trim_direction, which now patches the drawn and the written macro alike. The on-chip
+       trim runs two fixed-seed samples a corner in CI, and ``make autotrim-all`` records 30.
    * - 16
      - Settling after the reset to midscale and the exchange did not close at ss.
      - medium
@@ -276,8 +277,8 @@ and 18 of round 3), and the top-level step 24.
      - medium
      - The schematic column left ``make check`` for ``make schematic``, whose figures are the
        committed record results/schematic.csv that the datasheet reads; the trim and drift
-       transients run at a 10 ps maximum step.
-     - doc/ci_time.md: the step comparison (no offset moved by more than 1.4 uV, no code
-       changed) and the clean-clone CI times before and after with each saving's share;
-       ``tests/test_make.py`` (``make check`` runs no schematic bench, ``make schematic`` runs
-       the command that its record names).
+       transients run at a 10 ps maximum step, and at 20 ps once the whole macro was extracted.
+     - doc/ci_time.md: the two step comparisons (no code changed; no offset moved by more than
+       1.4 uV from 5 to 10 ps or 8.9 uV from 10 to 20 ps) and the clean-clone CI times before and
+       after with each saving's share; ``tests/test_make.py`` (``make check`` runs no schematic
+       bench, ``make schematic`` runs the command that its record names).

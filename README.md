@@ -49,11 +49,11 @@ blocks' schematics as LVS compares them, without their wiring. CI does not run t
 column; the datasheet reads the record and says whether its sources have changed since. The
 record predates the comparator, the bias block's PD port and the redrawn blocks, so many of its
 sources have changed and its figures are those of the macro without them. The extracted figures
-are those of the clean-clone CI run of commit 70e7ebd (2026-12-26). Against the run before the
+are those of the clean-clone CI run of commit ea112d9 (2026-12-26). Against the run before the
 top level was drawn (three blocks extracted, the comparator's schematic and estimated wire
 loads), the gain rose by 0.30 to 0.38 dB over the corners with the core's lighter IOP and ION,
 the bandwidth fell from 223, 201 and 255 MHz to 218, 197 and 250 MHz at tt, ss and ff with the
-top level's wiring on the outputs, and the worst trimmed drift rose from 0.58 to 0.73 mV. Both
+top level's wiring on the outputs, and the worst trimmed drift rose from 0.58 to 0.70 mV. Both
 runs use the kit's models with junction areas (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, high resistors
 and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
 
@@ -62,13 +62,13 @@ and capacitors; ff: 1.98 V, 85 C, low resistors and capacitors).
 | Conversion gain at 10 MHz IF (dB) | at least 6 (tt), 4 (every corner) | 7.85 | 7.45 | 9.35 | 8.96 | 6.18 | 5.78 | met, whole macro extracted |
 | Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 218 | 233 | 197 | 311 | 250 | met, whole macro extracted |
 | Supply power (mW) | at most 3 (tt) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.72 | met, whole macro extracted |
-| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.46 | | | | | met, whole macro extracted |
-| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.73 | 0.52 | 0.73 | 0.43 | 0.68 | met, whole macro extracted |
+| Trimmed offset, worst of 30 samples (mV) | within 2 | 0.46 | 0.50 | | | | | met, whole macro extracted |
+| Trimmed drift over supply and temperature, worst of 10 samples (mV) | within 8 | 0.48 | 0.70 | 0.52 | 0.67 | 0.43 | 0.64 | met, whole macro extracted |
 | DSB noise figure, estimate from .noise (dB) | at most 14 (stretch) | 12.5 | 13.0 | 12.4 | 12.9 | 12.6 | 13.1 | met, whole macro extracted, estimate |
-| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.199 | 0.110 | 0.113 | met, whole macro extracted |
-| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.124 | 0.134 | 0.139 | 0.085 | 0.081 | met, whole macro extracted |
+| Smallest saturation margin of the core over the LO cycle (V, project row) | at least 0.05 | 0.161 | 0.161 | 0.198 | 0.200 | 0.110 | 0.113 | met, whole macro extracted |
+| Smallest saturation margin of the core at the drift points, 10 samples (V, project row) | at least 0.05 | 0.132 | 0.129 | 0.134 | 0.145 | 0.085 | 0.085 | met, whole macro extracted |
 | Smallest saturation margin of the bias block (V, project row) | at least 0.05 | 0.378 | 0.377 | 0.114 | 0.113 | 0.421 | 0.420 | met, whole macro extracted |
-| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.184 | 0.186 | 0.081 | 0.082 | 0.303 | 0.306 | met, whole macro extracted |
+| Smallest saturation margin of the bias block at the drift points, 10 samples (V, project row) | at least 0.05 | 0.184 | 0.188 | 0.081 | 0.084 | 0.303 | 0.308 | met, whole macro extracted |
 | Replica current (uA, project row) | 18.8 to 20.8 | 19.84 | 19.84 | 18.93 | 18.93 | 20.40 | 20.40 | met, whole macro extracted |
 | Replica current at the drift points, nominal devices (uA, project rows) | 18.8 to 20.8 | 19.15 to 20.33 | 19.15 to 20.33 | 18.94 to 20.23 | 18.94 to 20.23 | 19.31 to 20.44 | 19.31 to 20.43 | met, whole macro extracted |
 | Trim direction, code 0 less code 63 with the LO at rest (mV, project row) | at least 20 | 45.1 | 45.1 | 45.7 | 45.8 | 43.6 | 43.5 | met, whole macro extracted |
@@ -349,11 +349,12 @@ The model predicts the conversion gain, the noise figure, the offset before and 
 the IIP2 from block runs of the core, the bias block and the DAC. Its equations are the
 functions of lemixtrim/model.py, and its mismatch draw is lemixtrim/mismatch.py. The model bench
 (bench model of signoff/lemixtrim.toml, `python3 -m lemixtrim.model_bench`) makes the block
-runs on the netlists that signoff simulates, so on the extracted core, by node voltages of the
-core's own nets. It then runs the mixer bench's own deck and post-processing as the whole-mixer
-transient that the model is judged against. `make model CORNER=ss` runs it at one corner. The
-block runs use the macro opened at the top level of the deck, with its estimated wire loads, so
-that the core's gates can be held through 50 ohm at the bias block's own common modes.
+runs on the netlists that signoff simulates, so on the whole extracted macro, by node voltages
+of the core's own nets. It then runs the mixer bench's own deck and post-processing as the
+whole-mixer transient that the model is judged against. `make model CORNER=ss` runs it at one
+corner. The block runs open the macro's flat extraction at the top level of the deck, its inner
+nets renamed as the schematic expands them (xcore_iop becomes xcore.iop), so that the core's
+gates can be held through 50 ohm at the bias block's own common modes.
 
 | Parameter | Block run |
 |---|---|
@@ -471,7 +472,7 @@ no wire loads.
 | lemixtrim_load | two 2.85 um x 18 um res_high_po segments per side, two dummy segments, Rcm of about 65 kohm each in four segments |
 | lemixtrim_bias | tail reference diode (one tail finger) between the two feed fingers, PMOS mirror of w/l 128 at l = 2 um with four dummies, replica stack, NDAC diode, 2 pF coupling MIMs with their top plates on the gates, and 10 kohm Rb |
 | lemixtrim_dac | six binary-weighted sinks of 7 um / 4 um units, a spare unit and 44 dummy units, steering pairs and local inverters |
-| lemixtrim_comp | trim comparator: a PMOS cross switch (low-Vt, 1.5 um / 0.35 um), a cascoded NMOS preamp (pair 7.6 um / 0.25 um, 40 uA tail from a four-finger leg on PD switched at its drain, 34 kohm loads), a low-pass of 0.2 pF a side, a StrongARM latch, an SR latch cleared by CEN and an output inverter |
+| lemixtrim_comp | trim comparator: a PMOS cross switch (low-Vt, 1.5 um / 0.35 um), a cascoded NMOS preamp (pair 7.6 um / 0.25 um, 40 uA tail from a four-finger leg on PD switched at its drain, 34 kohm loads), a low-pass of 0.18 pF a side (9.4 um MIMs), a StrongARM latch, an SR latch cleared by CEN and an output inverter |
 | lemixtrim_core | gm, quad and loads |
 | lemixtrim | core, bias, DAC and comparator; it includes their four files, so that LVS of the drawn macro compares against the whole |
 
@@ -535,7 +536,8 @@ through a PMOS cross switch into a cascoded NMOS preamp with a gain of 10 to 13,
 preamp's outputs at 5.9 to 8.9 ns, and decides in a StrongARM latch whose SR latch holds COMP
 until the next strobe. Its 40 uA tail comes from a leg of its own on the bias block's mirror gate
 PD, switched at its drain, so the DAC's NDAC node never sees it. From `signoff run
-signoff/autotrim.toml` in the clean-clone CI run of commit d5f5a8b (2026-12-26), on the whole
+signoff/autotrim.toml` in the clean-clone CI runs of commits d5f5a8b and ea112d9 (2026-12-26, the
+same figures in both), on the whole
 macro as Magic extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
 
 | Figure | tt | ss | ff | Budget |
@@ -722,10 +724,15 @@ not run again whole on 653d466.
 With the whole macro drawn, every run simulates its flat extraction, about a fifth larger than
 the blocks' own extractions together, so each bench run at tt takes 13 to 30 % longer (the table
 in doc/ci_time.md). `.ci/run` on a clean clone of commit d5f5a8b with an empty HOME took 30 min
-30 s (`make check` 1830 s) with every configuration ending as it should. The trim and drift
+30 s with every configuration ending as it should. The trim and drift
 transients then went from a 10 ps to a 20 ps maximum step, which changed no code and moved no
 offset by more than 8.9 uV on 12 runs and takes about a third off each of their 63 runs in CI
-(doc/ci_time.md). CI_FINAL
+(doc/ci_time.md). `.ci/run` on a clean clone of commit ea112d9 with an empty HOME then
+took 29 min 40 s (1780 s) on the 8-core machine: signoff/core.toml, bias.toml, dac.toml,
+comp.toml, macro.toml and lemixtrim.toml ended in SIGNOFF PASS (lemixtrim.toml after 21 min 46 s),
+signoff/autotrim.toml in SIGNOFF OPEN with only its two pending rows failing, and every fault was
+caught. Its datasheet check failed because the committed datasheet predated that run; the
+datasheet was regenerated from that run's reports in the commit that follows it.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and
@@ -742,10 +749,10 @@ Six deliberate faults are planted by signoff in a copy of the project, from five
 tests/faults/. In signoff/lemixtrim.toml, the DAC's outputs crossed at the top level, in
 netlist/lemixtrim.spice and layout/macro.py alike and rebuilt by `make gds`, must fail the
 project row trim_direction, the differential output at code 0 less that at code 63 with the LO
-at rest (caught at FAULT_DAC mV). A tail reference diode drawn with 40 fingers like a tail, in
+at rest (caught at -45.8 to -43.5 mV). A tail reference diode drawn with 40 fingers like a tail, in
 both layout/bias.py and the bias block's netlist and rebuilt by `make gds`, must fail the typical
-conversion gain on the extraction (caught at FAULT_TAIL dB), and the same patch in a second entry
-must fail the project row on the model's own predicted gain (caught at FAULT_MODEL dB over the
+conversion gain on the extraction (caught at -31.3 dB), and the same patch in a second entry
+must fail the project row on the model's own predicted gain (caught at -25.6 to -21.3 dB over the
 corners), so the model follows the transistors rather than a constant. The wider reference row
 grows out of the bias block's RF edge, and the macro places that block by its RF pins' plate, so
 the faulted macro still matches its netlist and the extraction carries the slip. In

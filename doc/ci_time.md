@@ -93,9 +93,15 @@ and ended at the same code with offsets of 0.1316 and 0.1275 mV.
 | after the review's mends, the same | 7f23597 | 13 min 8 s | 788 s | 560 s | 194 s |
 | on-chip trim, the same | 6258db8 | 34 min 39 s | 2079 s | 1787 s | 254 s |
 | on-chip trim, comparator's mismatch set at tt, its configuration at nice 10 | 2384f1d | 24 min 2 s | 1442 s | 794 s | 289 s |
+| whole macro drawn, every row on its extraction | d5f5a8b | 30 min 30 s | 1830 s (to the datasheet check) | 1039 s | 362 s |
+| the same, trim and drift at 20 ps | ea112d9 | 29 min 40 s | 1780 s (to the datasheet check) | 915 s | 342 s |
 
 In the two on-chip trim runs signoff/autotrim.toml ran beside the macro's configuration and took
-1857 s and 1407 s; both runs were green, the first past the 30-minute aim (doc/failures.md).
+1857 s and 1407 s; both runs were green, the first past the 30-minute aim (doc/failures.md). In
+the two runs of the whole macro it took 1789 s and 1729 s, and set the end of `make check`; both
+ran every signoff configuration as it should end, and failed only the datasheet check, because
+the committed datasheet predated each run (it was regenerated from the second run's reports in
+the commit that follows ea112d9).
 
 The issue that asked for these savings also reports 30 min 32 s for the clean-clone run before
 them on another machine; that run was not repeated here. Both runs in the table ended green with
@@ -140,8 +146,8 @@ together (1,220 lines against 1,000 in the noise bench's cells), the top level's
 wiring among them.
 
 The clean-clone CI run of commit d5f5a8b, the first with every row on the whole extraction and
-every signoff run as it should end, took 30 min 30 s (`make check` 1830 s of it, all on an
-8-core machine kept busy throughout, with signoff/lemixtrim.toml done at 24 min and
+every signoff run as it should end, took 30 min 30 s (1830 s to its datasheet check, on an 8-core
+machine kept busy throughout, with signoff/lemixtrim.toml done at 24 min and
 signoff/autotrim.toml at the end), past the 30-minute aim.
 
 ## Trim and drift transients at a 20 ps maximum step
