@@ -166,7 +166,8 @@ This step, which draws the bias block and the DAC, covers finding 15.
        row trim_direction, one op run a corner.
      - The timing tables of the README and doc/ci_time.md, the last one with each bench before
        and after the whole macro's layout key, and the clean-clone CI time of each step (the last
-       in doc/ci_time.md); the ``dac_crossed`` fault of signoff/lemixtrim.toml against
+       in doc/ci_time.md: 29 min 40 s for ea112d9 and 37 min 23 s, green, for f464111); the
+       ``dac_crossed`` fault of signoff/lemixtrim.toml against
        spec:trim_direction, which now patches the drawn and the written macro alike. The on-chip
        trim runs two fixed-seed samples a corner in CI, and ``make autotrim-all`` records 30.
    * - 16

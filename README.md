@@ -732,7 +732,11 @@ took 29 min 40 s (1780 s) on the 8-core machine: signoff/core.toml, bias.toml, d
 comp.toml, macro.toml and lemixtrim.toml ended in SIGNOFF PASS (lemixtrim.toml after 21 min 46 s),
 signoff/autotrim.toml in SIGNOFF OPEN with only its two pending rows failing, and every fault was
 caught. Its datasheet check failed because the committed datasheet predated that run; the
-datasheet was regenerated from that run's reports in the commit that follows it.
+datasheet was regenerated from that run's reports in the commit that follows it. `.ci/run` on a clean
+clone of that commit, f464111, was green with the same verdicts and the datasheet matching its
+regenerated copy, but took 37 min 23 s (2243 s): the same work ran about a quarter slower on the
+machine that hour (signoff/lemixtrim.toml done at 27 min 22 s against 21 min 46 s), so the
+30-minute aim is met by one run and missed by the other.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -95,13 +95,17 @@ and ended at the same code with offsets of 0.1316 and 0.1275 mV.
 | on-chip trim, comparator's mismatch set at tt, its configuration at nice 10 | 2384f1d | 24 min 2 s | 1442 s | 794 s | 289 s |
 | whole macro drawn, every row on its extraction | d5f5a8b | 30 min 30 s | 1830 s (to the datasheet check) | 1039 s | 362 s |
 | the same, trim and drift at 20 ps | ea112d9 | 29 min 40 s | 1780 s (to the datasheet check) | 915 s | 342 s |
+| the same, datasheet regenerated, green | f464111 | 37 min 23 s | 2243 s | 1170 s | 430 s |
 
 In the two on-chip trim runs signoff/autotrim.toml ran beside the macro's configuration and took
 1857 s and 1407 s; both runs were green, the first past the 30-minute aim (doc/failures.md). In
 the two runs of the whole macro it took 1789 s and 1729 s, and set the end of `make check`; both
 ran every signoff configuration as it should end, and failed only the datasheet check, because
 the committed datasheet predated each run (it was regenerated from the second run's reports in
-the commit that follows ea112d9).
+the commit that follows ea112d9). The clean-clone run of that commit, f464111, was green, but the
+same work took about a quarter longer than in the run of ea112d9, and 37 min 23 s in all; the
+machine's speed varied between the two runs, and no run was repeated to separate that from the
+change, which touched only the datasheet and the records.
 
 The issue that asked for these savings also reports 30 min 32 s for the clean-clone run before
 them on another machine; that run was not repeated here. Both runs in the table ended green with
