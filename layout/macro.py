@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import LABEL, LAYER, METAL_WIDTH, PIN, box, label, snap, via
+from parts import LABEL, LAYER, PIN, box, label, snap, via
 
 BLOCKS = {
     "core": "lemixtrim_core",
@@ -23,7 +23,6 @@ PIN["met5"] = (72, 16)
 
 WIRE = 0.5
 PAD = 0.5
-POWER = 1.6
 POWER_PAD = 1.6
 
 
@@ -42,8 +41,6 @@ class Block:
             library.add(cell)
         self.turns = turns % 4
         self.mirror = mirror
-        self.origin = (0.0, 0.0)
-        (x0, y0), (x1, y1) = self.local_box()
         self.origin = origin
         self.reference = None
 
@@ -84,9 +81,6 @@ class Block:
         self.reference = gdstk.Reference(self.cell, self.origin, rotation=self.turns * math.pi / 2,
                                          x_reflection=self.mirror)
         macro.add(self.reference)
-
-    def box(self):
-        return self.local_box()
 
     def pins(self, net):
         """Metal rectangles under the block's labels of net, in the macro's coordinates, as
