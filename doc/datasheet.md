@@ -32,7 +32,7 @@ The whole macro (lemixtrim) places the core, the bias block, the DAC and the tri
 
 ![Floorplan of the whole macro, from make layout-png](layout_macro.png)
 
-Its abstract, build/lemixtrim.lef, is written by Magic (`lef write lemixtrim -hide`) and is 155.800 by 156.770 um with 20 pins. Every pin reaches an edge of the box on the metal given below, at the position of its centre along that edge, measured from the macro's lower-left corner.
+Its abstract, build/lemixtrim.lef, is written by Magic (`lef write lemixtrim -hide`) and is 155.800 by 156.770 um with 20 pins. It declares no pin direction and no pin use, so VDD and VSS must be connected to the power and ground nets by name where the macro is placed. Every pin reaches an edge of the box on the metal given below, at the position of its centre along that edge, measured from the macro's lower-left corner.
 
 | Pin | Side | Position (um) | Metal |
 |---|---|---|---|
