@@ -737,6 +737,12 @@ clone of that commit, f464111, was green with the same verdicts and the datashee
 regenerated copy, but took 37 min 23 s (2243 s): the same work ran about a quarter slower on the
 machine that hour (signoff/lemixtrim.toml done at 27 min 22 s against 21 min 46 s), so the
 30-minute aim is met by one run and missed by the other.
+`.ci/run` on a clean clone of commit 5236657 (the datasheet's sentence on what the abstract
+declares; no circuit, layout or bench changed), with ../shared beside it and an empty HOME, was
+green in 42 min 5 s (`make check` 2525 s) on the 8-core machine, with the same verdicts, faults
+and figures, the lock check passing and the datasheet matching; signoff/lemixtrim.toml was done at
+31 min 25 s. It missed the 30-minute aim by 12 min; no run was repeated to separate the machine's
+speed from the work, and the CPU savings named in doc/ci_time.md were not made.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -173,3 +173,19 @@ Every run chose the same code at both steps, and no offset (after trim, and at e
 moved by more than 8.89 uV, within the 10 uV that the plan allows; the saturation margins moved
 by at most 2 mV. One drift run at tt alone took 107 s at 10 ps and 72 s at 20 ps, side by side,
 so the 20 ps step is kept and takes about a third off each of the 30 trim and 33 drift runs.
+
+## The clean-clone runs of commit 5236657
+
+Commit 5236657 changed one sentence of the datasheet and no circuit, layout or bench. `.ci/run`
+on clean clones of it with an empty HOME on the 8-core machine was green twice, each with the
+same verdicts, faults and figures as the run of ea112d9:
+
+| Clone | ../shared beside it | `make check` (s) | Whole run | signoff/lemixtrim.toml done at |
+|---|---|---|---|---|
+| /tmp/ci-clone | no (the lock check not applicable) | 2719 | 45 min 19 s | 35 min 35 s |
+| ../ci-clone | yes (the lock check passing) | 2525 | 42 min 5 s | 31 min 25 s |
+
+Both missed the 30-minute aim, against 29 min 40 s for ea112d9 with the same benches. No run was
+repeated to separate the machine's speed from the work. The next CPU savings are those named
+before: the comparator bench's mismatch samples repeat the transfer, capacitance and .noise runs
+that only its nominal run needs, and comp_noise repeats the noise bench's run.
