@@ -11,7 +11,7 @@ GDS := $(BLOCKS:%=build/lemixtrim_%.gds) build/lemixtrim.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps arguments signoff-blocks signoff-macro signoff-autotrim sim op trim trim-all drift noise noise-check model \
-	crossings dac gds lef layout layout-png test signoff schematic datasheet datasheet-check im2 check pending \
+	crossings dac gds lef source-drain layout layout-png test signoff schematic datasheet datasheet-check im2 check pending \
 	autotrim autotrim-all sar sar-flow
 
 # pinned python packages, installed once for every target that runs python
@@ -100,6 +100,10 @@ gds: $(DEPS)
 	$(PYTHON) layout/macro.py build/lemixtrim.gds
 	$(MAKE) --no-print-directory -B build/lemixtrim.lef
 
+# the kit's poly.7 on every drawn gate, which signoff's drc deck does not hold
+source-drain: $(GDS)
+	$(PYTHON) layout/source_drain.py build/source-drain $(GDS)
+
 # every configuration of kind analog: drc, lvs, extraction and the block's own bench
 layout: gds
 	@set -e; for config in $$(grep -l '^kind = "analog"' signoff/*.toml); do \
@@ -170,5 +174,6 @@ pending:
 # the on-chip trim's long runs start first; the macro's run leaves cores idle while its last long
 # runs finish, so the blocks' runs share the machine with it; each keeps its output together
 check: test gds
+	$(MAKE) --no-print-directory source-drain
 	$(MAKE) --no-print-directory -j3 -O signoff-autotrim signoff-macro signoff-blocks
 	$(MAKE) --no-print-directory datasheet-check pending

@@ -493,28 +493,21 @@ def mcon_pad(layout, x, y, net):
     layout.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145, net)
 
 
-def fingers(layout, strip, y0, implant, ends=None, notched=False):
+def fingers(layout, strip, y0, implant, ends=None):
     """Diffusion, implant, li columns and gates of a strip, with no met1 on it.
 
     Met1 over the columns would add to the gates' coupling to them, so each column is reached
     by an mcon only where a wire leaves it. ends gives a column a single contact at the bottom
     (-1) or top (1) of the diffusion instead of a full one: the switch's columns carry no
-    current, and the cascodes hide the pair's drain resistance. notched cuts the two end
-    diffusions back to a 0.15 um strip along the gate and a tab round their one contact, which
-    takes about a third off their junctions.
+    current, and the cascodes hide the pair's drain resistance. An end diffusion is drawn in
+    full: the kit's source/drain length of 0.25 um past a gate (poly.7) leaves no notch worth
+    cutting from its 0.265 um.
     """
     cell = layout.cell
     ends = ends or {}
     y1 = y0 + strip.width
     x0, x1 = strip.x, strip.x + strip.span
-    if notched:
-        inner = (strip.gate_span(0)[0] - 0.15, strip.gate_span(len(strip.gates) - 1)[1] + 0.15)
-        box(cell, "diff", inner[0], y0, inner[1], y1)
-        for index, edge, side in ((0, x0, inner[0]), (len(strip.columns) - 1, x1, inner[1])):
-            low, high = (y0, y0 + 0.29) if ends.get(index) == -1 else (y1 - 0.29, y1)
-            box(cell, "diff", edge, low, side, high)
-    else:
-        box(cell, "diff", x0, y0, x1, y1)
+    box(cell, "diff", x0, y0, x1, y1)
     box(cell, implant, x0 - IMPLANT_OVER_DIFF, y0 - IMPLANT_OVER_DIFF, x1 + IMPLANT_OVER_DIFF,
         y1 + IMPLANT_OVER_DIFF)
     for index, net in enumerate(strip.columns):
@@ -543,7 +536,7 @@ def draw_switch(layout, strip):
     cell = layout.cell
     y0 = SWITCH_Y
     ends = {index: -1 if net in ("INP", "INN") else 1 for index, net in enumerate(strip.columns)}
-    y1 = fingers(layout, strip, y0, "psdm", ends, notched=True)
+    y1 = fingers(layout, strip, y0, "psdm", ends)
     x0, x1 = strip.x, strip.x + strip.span
     cell.add(gdstk.rectangle((snap(x0 - 0.18), snap(y0 - 0.18)), (snap(x1 + 0.18), snap(y1 + 0.18)),
                              layer=LVTN[0], datatype=LVTN[1]))

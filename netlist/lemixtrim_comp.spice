@@ -15,12 +15,13 @@ xickp clkg clkgb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.62 as=0.62
 
 * cross switch. low-vt devices keep 0.5 v of overdrive at 1.14 v inputs, 1.62 v and -40 c,
 * where a standard pfet keeps under 0.1 v; w=1.5 holds the switches to about 7 ff of each
-* input's 20, for about 60 uv of noise. one strip with ap on its two ends, cut back to a strip
-* along the gate and a tab round the contact, and each input and an shared in the middle
-xsw1 ap SWAP INP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.258 as=0.21 pd=3.53 ps=1.78
+* input's 20, for about 60 uv of noise. one strip with ap on its two ends, drawn in full as the
+* kit's 0.25 um source/drain length leaves nothing to cut, and each input and an shared in the
+* middle
+xsw1 ap SWAP INP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.3975 as=0.21 pd=3.53 ps=1.78
 xsw2 an SWAP INN VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.21 as=0.21 pd=1.78 ps=1.78
 xsw3 an swapb INP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.21 as=0.21 pd=1.78 ps=1.78
-xsw4 ap swapb INN VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.258 as=0.21 pd=3.53 ps=1.78
+xsw4 ap swapb INN VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.3975 as=0.21 pd=3.53 ps=1.78
 
 * tail leg on pd, four fingers of the bias mirror's 0.625 ua, switched at its drain. the
 * tail's gates charge from this leg when cen rises, so the leg is wide enough and the tail

@@ -220,6 +220,12 @@ blocks, extraction, the abstract's check, the area row and the conversion gain f
 every corner, and the planted fault vcmo_riser_on_outn (the VCMO riser dropped onto the core's
 OUTN bar), which LVS catches.
 
+Neither of those DRC decks holds the kit's poly.7 (0.25 um of diffusion past a gate) on low-vt
+or high-vt fets, so `make check` runs that rule in KLayout on the four blocks and the macro
+(`make source-drain`, with layout/source_drain.drc), and fails on any marker. The planted fault
+notched_switch_ends in signoff/comp.toml draws the comparator's switch ends as they once were,
+cut back to 0.15 um, and the rule must mark both.
+
 | Cell | Script | Size | Area | Wiring capacitance | Own row (tt, ss, ff) |
 |---|---|---|---|---|---|
 | lemixtrim (macro) | layout/macro.py | 155.8 um x 156.8 um | 24,425 um2 | 3,049 fF | macro_conversion_gain, at least 4 dB: 7.45, 8.96, 5.78 dB; macro_area, at most 25,000 um2 |
@@ -622,8 +628,8 @@ make check
 ```
 
 Every target that simulates draws the blocks first, so both work on a fresh clone.
-`make check` is the test command. It runs the tests and draws the blocks, then runs
-`signoff run` on signoff/autotrim.toml (started first, since its on-chip trims are the longest
+`make check` is the test command. It runs the tests, draws the blocks and holds every drawn
+gate to the kit's poly.7 (`make source-drain`), then runs `signoff run` on signoff/autotrim.toml (started first, since its on-chip trims are the longest
 runs), signoff/lemixtrim.toml and the blocks' own configurations side by side,
 regenerates the datasheet's text and compares it with the committed one, and prints
 signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses first.
@@ -640,6 +646,7 @@ signoff/pending. CI runs it through `bash .ci/run`, which installs what it uses 
 | `make dac` | the DAC block's own bench at tt, ss and ff, and at 40 mismatch samples |
 | `make gds` | the gdstk scripts alone, writing the four blocks (build/lemixtrim_core.gds, _bias, _dac and _comp), the whole macro build/lemixtrim.gds and its abstract build/lemixtrim.lef |
 | `make lef` | the abstract build/lemixtrim.lef, written by Magic from build/lemixtrim.gds |
+| `make source-drain` | the kit's poly.7 in KLayout on the four blocks and the macro, with the reports in build/source-drain |
 | `make layout` | the layouts and `signoff run` on every configuration of kind analog (DRC, LVS, extraction, each block's bench) |
 | `make layout-png` | doc/layout_macro.png and the four blocks' pictures (doc/layout_core.png, _bias, _dac and _comp) from the GDS, each under 150 KB |
 | `make crossings` | the mixer, op and DAC benches at the corner crossings |
@@ -748,14 +755,16 @@ Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, 
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and
 Python 3. signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. `signoff run` ends in SIGNOFF PASS on signoff/core.toml, signoff/bias.toml,
-signoff/dac.toml and signoff/lemixtrim.toml, and in SIGNOFF OPEN on signoff/autotrim.toml,
+signoff/dac.toml, signoff/comp.toml, signoff/macro.toml and signoff/lemixtrim.toml, and in SIGNOFF OPEN on signoff/autotrim.toml,
 whose only failing rows are the two on signoff/pending: the comparator's decision noise and its
 offset spread (section On-chip trim). signoff/pending also holds the row of the injected-noise
-check that `make noise-check` runs outside CI (section Noise figure).
+check that `make noise-check` runs outside CI (section Noise figure), and a 'tool:' row for
+signoff's DRC, which does not hold poly.7 on low-vt and high-vt fets, where `make source-drain`
+stands in (section Layout).
 
 ## Faults
 
-Six deliberate faults are planted by signoff in a copy of the project, from five patches under
+Seven deliberate faults are planted by signoff in a copy of the project, from six patches under
 tests/faults/. In signoff/lemixtrim.toml, the DAC's outputs crossed at the top level, in
 netlist/lemixtrim.spice and layout/macro.py alike and rebuilt by `make gds`, must fail the
 project row trim_direction, the differential output at code 0 less that at code 63 with the LO
@@ -768,6 +777,8 @@ grows out of the bias block's RF edge, and the macro places that block by its RF
 the faulted macro still matches its netlist and the extraction carries the slip. In
 signoff/core.toml, one met3 riser of SP drawn with its lower via on the tails' SN bar must fail
 LVS, and in signoff/macro.toml the VCMO riser dropped onto the core's OUTN bar must fail LVS. In
+signoff/comp.toml, the cross switch's end diffusions cut back to a 0.15 um strip along the gate
+must make `make source-drain` fail with both of the comparator's poly.7 markers. In
 signoff/autotrim.toml, the controller's pass B taking the comparator's decision without
 inverting it must fail the row on the controller bench's failures (caught with 2933 failures).
 The figures are those of the faults checks of the last `signoff run` of each configuration.

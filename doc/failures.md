@@ -430,3 +430,15 @@ from 9.4 to 10.0 ns at ss. The MIMs went from 10 um to 9.4 um a side, which brin
 back to 8.9 ns at ss and the error to 0.048 LSB (`signoff sim signoff/autotrim.toml comp_loop
 --corner ss`); the LO ripple at the latch rose to 2.9 uV against 50, and the low-pass's kT/C
 share rises by about 6 %.
+
+## Comparator switch ends shorter than the kit's source/drain length
+
+The cross switch's two end diffusions (ap) were cut back to a 0.15 um strip along the gate and a
+tab round their one contact, to take about a third off their junctions on the 20 fF input
+budget. That breaks the kit's poly.7, a 0.25 um source/drain length past every gate, in two
+places on the low-vt pfets. Signoff's DRC passed it: sky130A_mr.drc does not code poly.7, and
+Magic's tech file holds it only on standard-vt fets. The kit's older sky130A.lydrc, run with its
+front-end rules on, marked both. The ends are now drawn in full (0.265 um, 0.3975 um2 a junction
+instead of 0.258 um2), and `make source-drain` holds poly.7 on every drawn gate in `make check`.
+The larger pin load rose from 18.87 to 19.08 fF at tt (`signoff sim signoff/autotrim.toml comp
+--corner tt`), against 20 fF.
