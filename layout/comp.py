@@ -499,9 +499,9 @@ def fingers(layout, strip, y0, implant, ends=None):
     Met1 over the columns would add to the gates' coupling to them, so each column is reached
     by an mcon only where a wire leaves it. ends gives a column a single contact at the bottom
     (-1) or top (1) of the diffusion instead of a full one: the switch's columns carry no
-    current, and the cascodes hide the pair's drain resistance. An end diffusion is drawn in
-    full: the kit's source/drain length of 0.25 um past a gate (poly.7) leaves no notch worth
-    cutting from its 0.265 um.
+    current, and the cascodes hide the pair's drain resistance. End diffusions are drawn in
+    full, because the kit's 0.25 um source/drain length past a gate (poly.7) leaves nothing worth
+    cutting from their 0.265 um.
     """
     cell = layout.cell
     ends = ends or {}

@@ -315,8 +315,9 @@ two 10 um x 10 um MIMs over one shared VSS bottom plate, the StrongARM latch, th
 and the first two buffer stages are symmetric about one vertical axis. INP and INN leave at the
 bottom edge, CLK, CEN, SWAP, PD and COMP at the top edge, VDD and VSS at the left edge; the macro
 turns it over, so its inputs face the output bus. Its extraction holds 0.94 and 0.69 fF of
-wiring on ap and an and 0.34 and 0.35 fF on INP and INN, and its load on each output is 18.9 to
-19.1 fF over the corners against 20 fF. The single-contact switch and drain columns add about
+wiring on ap and an and 0.34 and 0.35 fF on INP and INN, and its load on each output is 19.1 to
+19.3 fF over the corners against 20 fF, with the switch's end diffusions drawn to the kit's
+source/drain length. The single-contact switch and drain columns add about
 0.5 to 0.8 kohm to each switch path, which the capacitance-only extraction does not see.
 
 ![Bias block layout](doc/layout_bias.png)
@@ -542,25 +543,25 @@ through a PMOS cross switch into a cascoded NMOS preamp with a gain of 10 to 13,
 preamp's outputs at 5.9 to 8.9 ns, and decides in a StrongARM latch whose SR latch holds COMP
 until the next strobe. Its 40 uA tail comes from a leg of its own on the bias block's mirror gate
 PD, switched at its drain, so the DAC's NDAC node never sees it. From `signoff run
-signoff/autotrim.toml` in the clean-clone CI runs of commits d5f5a8b and ea112d9 (2026-12-26, the
-same figures in both), on the whole
-macro as Magic extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
+signoff/autotrim.toml` on the clean-clone CI build of commit 4fa3e3a (2026-12-27, rerun alone
+with patience = 2 after the CI run's time-outs, doc/failures.md), on the whole macro as Magic
+extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
 | own offset, 5 samples at tt (mV) | -9.51 to 5.81 | | | within 15 |
 | offset sigma, 5 samples at tt (mV) | 6.39 | | | 3.75, on signoff/pending |
-| offset left after the exchange, 5 samples at tt (uV) | within 1.53 | | | 100 |
+| offset left after the exchange, 5 samples at tt (uV) | 0 in each | | | 100 |
 | decision delay at 0.5 mV past the trip point (ns) | 1.21 | 2.22 | 0.86 | 5 at ss |
 | supply current, CEN high / low (uA) | 45.8 / 0.020 | 41.3 / 0.014 | 49.5 / 0.445 | 60 / leakage |
-| input capacitance, larger pin (fF) | 18.9 | 19.0 | 19.1 | 20 |
-| kickback at the inputs through 1.1 kohm (uV) | 1.03 | 0.84 | 1.48 | 500 |
+| input capacitance, larger pin (fF) | 19.1 | 19.2 | 19.3 | 20 |
+| kickback at the inputs through 1.1 kohm (uV) | 1.07 | 0.88 | 1.58 | 500 |
 | preamp gain | 12.0 | 13.2 | 10.6 | 10 |
 | low-pass time constant (ns) | 7.40 | 8.93 | 5.93 |  |
 | settling at the strobe, 16 LSB step / 32 LSB jump (LSB) | 0.009 / 0.0036 | 0.048 / 0.0028 | 0.041 / 0.0055 | 0.1 at ss |
 | output step at the first decision after CEN rises (LSB) | 0.0014 | 0.0015 | 0.0007 | 0.05 |
 | output step 15 to 25 ns after CEN falls (LSB) | 0.069 | 0.097 | 0.050 | printed |
-| LO ripple at the latch, input-referred (uV) | 4.82 | 2.91 | 6.58 | 50 |
+| LO ripple at the latch, input-referred (uV) | 4.98 | 3.00 | 6.80 | 50 |
 | noise at a decision (uV rms) | 161 | 146 | 177 | 150, on signoff/pending |
 | of which the running mixer's (uV) | 104 | 97 | 105 |  |
 | the cross switch's (uV) | 60 | 58 | 65 |  |
@@ -586,16 +587,16 @@ for a row over samples), at the corner's own supply and temperature, from the sa
 |---|---|---|---|---|---|
 | tt | 1 | 25 | 29 | 27 | 0.655 |
 | tt | 2 | 28 | 28 | 28 | 0.538 |
-| ss | 1 | 25 | 29 | 27 | 0.387 |
-| ss | 2 | 28 | 28 | 28 | 0.366 |
-| ff | 1 | 25 | 30 | 28 | -0.037 |
+| ss | 1 | 25 | 29 | 27 | 0.390 |
+| ss | 2 | 28 | 28 | 28 | 0.365 |
+| ff | 1 | 25 | 30 | 28 | -0.038 |
 | ff | 2 | 28 | 28 | 28 | 0.635 |
 
 Every run took 43 clocks. The model runs the same two-pass search on its 1000 offset draws, with
 the comparator's offset drawn at its budget (15 mV at 4 sigma), its decision noise (the model's
 own output noise over the low-pass's bandwidth with the comparator's 140 uV, 169 to 177 uV in
 all) and the settling lag at the strobe: worst residual 1.24, 1.19 and 1.16 mV at tt, ss and ff,
-median 0.31, 0.33 and 0.28 mV (`signoff run signoff/lemixtrim.toml` in the same CI run).
+median 0.31, 0.33 and 0.28 mV (`signoff run signoff/lemixtrim.toml` in the CI run of that commit).
 
 `make autotrim-all` ran the loop on 30 mismatch samples at tt (signoff's seeds 1 to 30, four at
 a time beside a full `make check`, 2026-12-26, 75 min) and recorded each in
@@ -750,6 +751,13 @@ green in 42 min 5 s (`make check` 2525 s) on the 8-core machine, with the same v
 and figures, the lock check passing and the datasheet matching; signoff/lemixtrim.toml was done at
 31 min 25 s. It missed the 30-minute aim by 12 min; no run was repeated to separate the machine's
 speed from the work, and the CPU savings named in doc/ci_time.md were not made.
+`.ci/run` on a clean clone of commit 4fa3e3a (the comparator's switch ends drawn in full and
+`make source-drain`) failed after 55 min: every other configuration ended as it should and every
+fault was caught, but signoff/autotrim.toml ended in SIGNOFF FAIL, because its six on-chip trims
+and two of the comparator's samples ran past their time-outs while they waited at nice 10 for the
+macro's rows, which took 44 min (doc/failures.md). signoff/autotrim.toml now sets patience = 2.
+Run alone on that clone's build it took 30 min 4 s and ended in SIGNOFF OPEN with only its two
+pending rows failing, and the datasheet was regenerated from those reports.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -189,3 +189,21 @@ Both missed the 30-minute aim, against 29 min 40 s for ea112d9 with the same ben
 repeated to separate the machine's speed from the work. The next CPU savings are those named
 before: the comparator bench's mismatch samples repeat the transfer, capacitance and .noise runs
 that only its nominal run needs, and comp_noise repeats the noise bench's run.
+
+## The clean-clone run of commit 4fa3e3a
+
+Commit 4fa3e3a drew the comparator's switch ends in full and added `make source-drain` (about
+10 s) and one fault to signoff/comp.toml (49 s). `.ci/run` on a clean clone of it, with ../shared
+beside it and an empty HOME on the 8-core machine, failed after 55 min (3300 s). The blocks'
+configurations and signoff/macro.toml ended in SIGNOFF PASS, and signoff/lemixtrim.toml too, its
+rows in 1912 s and its faults in 736 s, against about 31 min for both in the run of 5236657.
+signoff/autotrim.toml, at nice 10 behind them, got too little of the machine: its six on-chip
+trims ran past the 45-minute time-out and two of the comparator's five mismatch samples past
+30 minutes, and it ended in SIGNOFF FAIL. The machine, otherwise idle, then took 21 min 2 s for
+one on-chip trim at tt (`signoff sim signoff/autotrim.toml autotrim --corner tt --samples 0
+-j 1`), where the table above gives 6 min 24 s before the macro was drawn, and 19 min 53 s for
+the same run on commit 2e4b6ee, so the change did not cost the time.
+
+signoff/autotrim.toml now sets patience = 2, which doubles its time-outs. `signoff run -v
+signoff/autotrim.toml` alone on that clone's build took 30 min 4 s (1804 s) and ended in SIGNOFF
+OPEN, failing only its two pending rows.

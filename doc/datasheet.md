@@ -168,7 +168,7 @@ Extracted (extr.) figures come from `signoff run signoff/lemixtrim.toml`, which 
 | Trimmed offset over 1.62 to 1.98 V and -40 to 85 C, trim at 27 C and 1.8 V on each process corner (mV), worst of 10 samples | at most 8 | 0.483 | 0.696 | 0.516 | 0.673 | 0.428 | 0.639 | met |
 | Baseband -3 dB bandwidth (MHz) | at least 40 | 264 | 218 | 233 | 197 | 311 | 250 | met |
 | Supply power, typical (mW) | at most 3 | 1.55 | 1.55 |  |  |  |  | met |
-| Model conversion gain against the transistors (dB) | at most 1 | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.521 | met |
+| Model conversion gain against the transistors (dB) | at most 1 | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.522 | met |
 | DSB noise figure at 10 MHz IF, an estimate from .noise (dB) | at most 14 | 12.5 | 13.0 | 12.4 | 12.9 | 12.6 | 13.1 | met, stretch |
 | IIP2 after trim, from the model (dBm) | at least 40 | 67.0 | 67.0 | 66.5 | 66.5 | 67.1 | 67.2 | met, stretch |
 | Smallest Vds - Vdsat of the tail, gm and quad devices over the LO cycle (V), project row | at least 0.05 | 0.161 | 0.161 | 0.199 | 0.200 | 0.110 | 0.113 | met |
@@ -234,7 +234,7 @@ The operating point at midscale, from the op bench (an ngspice op of the whole m
 | DAC unit current (uA) | 0.457 | 0.457 | 0.441 | 0.442 | 0.469 | 0.468 |
 | Supply current (mA) | 0.861 | 0.861 | 0.860 | 0.853 | 0.856 | 0.862 |
 | Smallest Vds - Vdsat of the tails (V) | 0.161 | 0.161 | 0.202 | 0.200 | 0.110 | 0.113 |
-| Smallest Vds - Vdsat of the gm pair (V) | 0.202 | 0.211 | 0.199 | 0.211 | 0.208 | 0.215 |
+| Smallest Vds - Vdsat of the gm pair (V) | 0.202 | 0.212 | 0.199 | 0.211 | 0.208 | 0.215 |
 | Smallest Vds - Vdsat of the quad (V) | 0.482 | 0.491 | 0.253 | 0.265 | 0.737 | 0.744 |
 | Smallest Vds - Vdsat of the bias block (V) | 0.377 | 0.377 | 0.113 | 0.113 | 0.421 | 0.420 |
 | Supply power (mW) | 1.55 | 1.55 | 1.40 | 1.39 | 1.70 | 1.72 |
@@ -269,7 +269,7 @@ The model bench runs in both runs at each corner. It takes its parameters from b
 | k_in, input network at 2.41 GHz | 0.954 | 0.947 | 0.960 | 0.953 | 0.947 | 0.940 |
 | LO amplitude at the quad gates (V) | 0.567 | 0.551 | 0.569 | 0.554 | 0.564 | 0.547 |
 | RL (kohm) | 1.08 | 1.08 | 1.19 | 1.19 | 0.949 | 0.949 |
-| Output pole (MHz) | 259 | 219 | 233 | 198 | 295 | 248 |
+| Output pole (MHz) | 259 | 219 | 233 | 197 | 295 | 247 |
 | Time constant of the quad's common-source nets, held (ps) | 20.6 | 22.9 | 18.6 | 20.3 | 21.5 | 24.4 |
 | DAC step, model (mV per code) | 1.04 | 1.04 | 1.20 | 1.14 | 0.903 | 0.941 |
 | DAC step, dac bench (mV per code) | 1.03 | 1.03 | 1.11 | 1.09 | 0.926 | 0.934 |
@@ -282,7 +282,7 @@ The model bench runs in both runs at each corner. It takes its parameters from b
 | Loss at the common-source nets (dB) | -0.352 | -0.431 | -0.284 | -0.337 | -0.373 | -0.477 |
 | Model gain at 10 MHz IF (dB) | 8.31 | 8.14 | 9.89 | 9.71 | 6.46 | 6.30 |
 | Transient gain of the whole mixer (dB) | 7.85 | 7.45 | 9.35 | 8.96 | 6.18 | 5.77 |
-| Difference (dB) | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.521 |
+| Difference (dB) | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.522 |
 | IIP2 after trim, worst draw (dBm) | 67.0 | 67.0 | 66.5 | 66.5 | 67.1 | 67.2 |
 | IIP2 after trim, median draw (dBm) | 89.0 | 86.8 | 89.4 | 87.1 | 87.2 | 85.4 |
 | Untrimmed offset sigma (mV) | 2.50 | 2.66 | 2.70 | 2.85 | 2.24 | 2.40 |
@@ -315,10 +315,10 @@ The noise bench and the model sum the DSB noise figure by one function (lemixtri
 | Mean of p^2 over the LO cycle | 0.811 | 0.806 | 0.836 | 0.832 | 0.802 | 0.795 |
 | Time constant of the common-source nets, held (ps) | 20.6 | 22.9 | 18.6 | 20.3 | 21.5 | 24.4 |
 | DSB noise figure, model (dB) | 12.1 | 12.3 | 11.9 | 12.1 | 12.3 | 12.6 |
-| Noise bench less model (dB) | 0.450 | 0.674 | 0.527 | 0.734 | 0.287 | 0.518 |
-| Model gain less transient gain (dB) | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.521 |
+| Noise bench less model (dB) | 0.450 | 0.674 | 0.527 | 0.735 | 0.287 | 0.518 |
+| Model gain less transient gain (dB) | 0.458 | 0.686 | 0.539 | 0.751 | 0.284 | 0.522 |
 
-The stretch limit is at most 14 dB. The model and the noise bench differ only in the source's conversion, so their figures differ by about the model's gain error at each corner: on the extracted run the difference exceeds that error by at most -0.00337 dB (at ff).
+The stretch limit is at most 14 dB. The model and the noise bench differ only in the source's conversion, so their figures differ by about the model's gain error at each corner: on the extracted run the difference exceeds that error by at most -0.00341 dB (at ff).
 
 ## On-chip trim
 
@@ -338,23 +338,23 @@ The loop runs in `signoff run signoff/autotrim.toml` on the whole macro as Magic
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Output offset after the on-chip trim, two fixed-seed mismatch samples at each corner's own supply and temperature (mV), worst of 2 samples | at most 2 | 0.655 | 0.387 | 0.635 | met |
+| Output offset after the on-chip trim, two fixed-seed mismatch samples at each corner's own supply and temperature (mV), worst of 2 samples | at most 2 | 0.655 | 0.390 | 0.635 | met |
 | Clocks of one on-chip calibration, from CEN rising to done, worst of 2 samples | 43 to 43 | 43.0 | 43.0 | 43.0 | met |
 | Trim comparator's own offset, half the difference of its trip points with the inputs straight and exchanged, each mismatch sample (mV), worst of 5 samples | -15 to 15 | -9.51 to 5.81 |  |  | met |
 | Trim comparator's offset spread, a quarter of the 15 mV that the DAC's span leaves it (mV), sigma of 5 samples | at most 3.75 | 6.39 |  |  | open, pending |
-| Mean of the comparator's two trip points, the offset left after the exchange, each mismatch sample (mV), worst of 5 samples | -0.1 to 0.1 | -0.00153 to 0 |  |  | met |
+| Mean of the comparator's two trip points, the offset left after the exchange, each mismatch sample (mV), worst of 5 samples | -0.1 to 0.1 | 0 |  |  | met |
 | Trim comparator's decision delay from the strobe at 0.5 mV past its trip point, within half the 10 ns strobe (ns) | at most 5 |  | 2.22 |  | met |
 | Trim comparator's supply current with CEN high (uA) | at most 60 | 45.8 | 41.3 | 49.5 | met |
 | Trim comparator's supply current with CEN low, leakage only (uA) | at most 1 | 0.0203 | 0.0143 | 0.445 | met |
-| Trim comparator's load on OUTP or OUTN, the larger, either exchange state (fF) | at most 20 | 18.9 | 19.0 | 19.1 | met |
-| Largest differential disturbance at the comparator's inputs after a strobe, through the mixer's output resistance (mV) | at most 0.5 | 0.00103 | 0.000837 | 0.00148 | met |
-| Kickback left at the next strobe, a hundredth of an LSB at most (uV) | at most 9 | 0.00000340 | 0.000100 | 0.0000159 | met |
+| Trim comparator's load on OUTP or OUTN, the larger, either exchange state (fF) | at most 20 | 19.1 | 19.2 | 19.3 | met |
+| Largest differential disturbance at the comparator's inputs after a strobe, through the mixer's output resistance (mV) | at most 0.5 | 0.00107 | 0.000879 | 0.00158 | met |
+| Kickback left at the next strobe, a hundredth of an LSB at most (uV) | at most 9 | 0.00000254 | 0.000100 | 0.0000159 | met |
 | Trim comparator's preamp gain ahead of its low-pass | at least 10 | 12.0 | 13.2 | 10.6 | met |
 | Input-referred noise at a decision, estimate from .noise: the comparator's own and the running mixer's output noise over the decision's bandwidth (uV) | at most 150 | 161 | 146 | 177 | open, pending |
 | Error at the latch at the strobe after a 16 LSB step, 2.5 clocks at 50 MHz (LSB) | at most 0.1 |  | 0.0481 |  | met |
 | Error at the latch at the first strobe after a 32 LSB jump with the exchange, 5.5 clocks (LSB) | at most 0.1 |  | 0.00284 |  | met |
-| LO ripple at the latch's inputs with the mixer running, half its peak to peak, referred to the comparator's input (uV) | at most 50 | 4.82 | 2.91 | 6.58 | met |
-| Output step at the first decision after CEN rises, from the comparator's leg on PD (LSB) | at most 0.05 | 0.00144 | 0.00150 | 0.000737 | met |
+| LO ripple at the latch's inputs with the mixer running, half its peak to peak, referred to the comparator's input (uV) | at most 50 | 4.98 | 3.00 | 6.80 | met |
+| Output step at the first decision after CEN rises, from the comparator's leg on PD (LSB) | at most 0.05 | 0.00144 | 0.00150 | 0.000748 | met |
 | Failures of the controller's self-checking bench | at most 0 | 0 |  |  | met |
 | Cases run by the controller's bench | at least 300 | 427 |  |  | met |
 | Unknown controller outputs after reset | at most 0 | 0 |  |  | met |
@@ -368,9 +368,9 @@ The loop runs in `signoff run signoff/autotrim.toml` on the whole macro as Magic
 |---|---|---|---|---|---|
 | tt | 1 | 25 | 29 | 27 | 0.655 |
 | tt | 2 | 28 | 28 | 28 | 0.538 |
-| ss | 1 | 25 | 29 | 27 | 0.387 |
-| ss | 2 | 28 | 28 | 28 | 0.366 |
-| ff | 1 | 25 | 30 | 28 | -0.0374 |
+| ss | 1 | 25 | 29 | 27 | 0.390 |
+| ss | 2 | 28 | 28 | 28 | 0.365 |
+| ff | 1 | 25 | 30 | 28 | -0.0383 |
 | ff | 2 | 28 | 28 | 28 | 0.635 |
 
 The model runs the same two-pass search on its 1000 offset draws, with the comparator's offset drawn at its 4-sigma budget of 15 mV, its decision noise and the settling lag at the strobe: worst residual 1.24 mV at tt, 1.19 mV at ss, 1.16 mV at ff, median 0.309 mV, 0.329 mV, 0.282 mV.

@@ -442,3 +442,16 @@ front-end rules on, marked both. The ends are now drawn in full (0.265 um, 0.397
 instead of 0.258 um2), and `make source-drain` holds poly.7 on every drawn gate in `make check`.
 The larger pin load rose from 18.87 to 19.08 fF at tt (`signoff sim signoff/autotrim.toml comp
 --corner tt`), against 20 fF.
+
+## On-chip trims past their time-outs in CI
+
+The clean-clone CI run of commit 4fa3e3a (2026-12-27) ended in SIGNOFF FAIL on
+signoff/autotrim.toml with no figure from any of the six on-chip trims or from two of the
+comparator's five mismatch samples. Each had run past its time-out (45 minutes for the loop, 30
+for the comparator's bench). They run at nice 10 and get the cores only once the macro's rows
+are done, and the macro's rows took 44 minutes where the run of commit 5236657 took 31. The same
+machine, otherwise idle, ran one trim at tt in 21 min 2 s with the comparator's change and in
+19 min 53 s without it, the two runs partly side by side (`signoff sim signoff/autotrim.toml
+autotrim --corner tt --samples 0 -j 1` on clones of 4fa3e3a and 2e4b6ee, the same code and
+offsets 0.02 uV apart), so the change did not slow the loop. signoff/autotrim.toml now sets patience = 2, which doubles its time-outs, and no figure
+or limit changed.
