@@ -757,7 +757,11 @@ fault was caught, but signoff/autotrim.toml ended in SIGNOFF FAIL, because its s
 and two of the comparator's samples ran past their time-outs while they waited at nice 10 for the
 macro's rows, which took 44 min (doc/failures.md). signoff/autotrim.toml now sets patience = 2.
 Run alone on that clone's build it took 30 min 4 s and ended in SIGNOFF OPEN with only its two
-pending rows failing, and the datasheet was regenerated from those reports.
+pending rows failing, and the datasheet was regenerated from those reports. `.ci/run` on a clean
+clone of the commit that did so, ad43738, with ../shared beside it and an empty HOME, was green in
+51 min 12 s (`make check` 3072 s): every configuration ended as before, signoff/autotrim.toml in
+SIGNOFF OPEN after 2997 s of rows, every fault was caught, `make source-drain` found no marker,
+the lock check passed and the datasheet matched its regenerated copy.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -207,3 +207,9 @@ the same run on commit 2e4b6ee, so the change did not cost the time.
 signoff/autotrim.toml now sets patience = 2, which doubles its time-outs. `signoff run -v
 signoff/autotrim.toml` alone on that clone's build took 30 min 4 s (1804 s) and ended in SIGNOFF
 OPEN, failing only its two pending rows.
+
+`.ci/run` on a clean clone of the next commit, ad43738 (the datasheet regenerated from those
+reports, and patience = 2), with ../shared beside it and an empty HOME, was green in 51 min 12 s
+(`make check` 3072 s). signoff/lemixtrim.toml took 1587 s for its rows and 600 s for its faults,
+and signoff/autotrim.toml 2997 s for its rows, past the 45 minutes that its on-chip trims had
+before. The 30-minute aim is missed by 21 min, and the savings named before were not made.
