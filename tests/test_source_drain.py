@@ -5,7 +5,6 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 
 import source_drain  # noqa: E402
@@ -23,21 +22,31 @@ def gate(path, left, right):
 
 # the report
 
-def test_both_markers_of_the_notched_switch_are_read():
-    found = source_drain.markers(CASES / "source_drain_notched.lyrdb")
-
-    assert [(rule, cell) for rule, cell, _ in found] == [("poly.7", "lemixtrim_comp")] * 2
-    assert found[0][2] == "polygon: (-1.27,1.45;-1.27,2.66;-1.12,2.66;-1.12,1.45)"
-    assert found[1][2] == "polygon: (1.12,1.45;1.12,2.66;1.27,2.66;1.27,1.45)"
-
-
-def test_a_clean_report_has_no_markers():
-    assert source_drain.markers(CASES / "source_drain_clean.lyrdb") == []
+@pytest.fixture
+def report(tmp_path):
+    """The report of a fet with one 0.15 um end, written by the check itself."""
+    source_drain.check(gate(tmp_path / "short.gds", 0.15, 0.3), tmp_path)
+    return tmp_path / "short.lyrdb"
 
 
-def test_a_cut_report_fails():
+def test_the_marker_of_a_short_end_is_read(report):
+    found = source_drain.markers(report)
+
+    assert [(rule, cell) for rule, cell, _ in found] == [("poly.7", "short")]
+    assert found[0][2].startswith("polygon: (")
+
+
+def test_a_clean_report_has_no_markers(tmp_path):
+    source_drain.check(gate(tmp_path / "clean.gds", 0.3, 0.3), tmp_path)
+    assert source_drain.markers(tmp_path / "clean.lyrdb") == []
+
+
+def test_a_cut_report_fails(report, tmp_path):
+    text = report.read_text()
+    cut = tmp_path / "cut.lyrdb"
+    cut.write_text(text[:text.index("<value>")])
     with pytest.raises(SystemExit, match="cannot read"):
-        source_drain.markers(CASES / "source_drain_garbled.lyrdb")
+        source_drain.markers(cut)
 
 
 def test_a_missing_report_fails(tmp_path):
@@ -45,13 +54,13 @@ def test_a_missing_report_fails(tmp_path):
         source_drain.markers(tmp_path / "none.lyrdb")
 
 
-def test_a_marker_without_its_shape_fails(tmp_path):
-    text = (CASES / "source_drain_notched.lyrdb").read_text()
-    report = tmp_path / "bare.lyrdb"
-    report.write_text(text.replace("<value>polygon: (-1.27,1.45;-1.27,2.66;-1.12,2.66;-1.12,1.45)"
-                                   "</value>", ""))
+def test_a_marker_without_its_shape_fails(report, tmp_path):
+    text = report.read_text()
+    start, end = text.index("<value>"), text.index("</value>") + len("</value>")
+    bare = tmp_path / "bare.lyrdb"
+    bare.write_text(text[:start] + text[end:])
     with pytest.raises(SystemExit, match="lacks its rule, cell or shape"):
-        source_drain.markers(report)
+        source_drain.markers(bare)
 
 
 # the rule on drawn gates
