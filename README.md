@@ -316,8 +316,8 @@ and the first two buffer stages are symmetric about one vertical axis. INP and I
 bottom edge, CLK, CEN, SWAP, PD and COMP at the top edge, VDD and VSS at the left edge; the macro
 turns it over, so its inputs face the output bus. Its extraction holds 0.94 and 0.69 fF of
 wiring on ap and an and 0.34 and 0.35 fF on INP and INN, and its load on each output is 19.1 to
-19.3 fF over the corners against 20 fF, with the switch's end diffusions drawn to the kit's
-source/drain length. The single-contact switch and drain columns add about
+19.3 fF over the corners against 20 fF (the clean-clone CI run of commit ad43738), with the
+switch's end diffusions drawn to the kit's source/drain length. The single-contact switch and drain columns add about
 0.5 to 0.8 kohm to each switch path, which the capacitance-only extraction does not see.
 
 ![Bias block layout](doc/layout_bias.png)
@@ -543,9 +543,8 @@ through a PMOS cross switch into a cascoded NMOS preamp with a gain of 10 to 13,
 preamp's outputs at 5.9 to 8.9 ns, and decides in a StrongARM latch whose SR latch holds COMP
 until the next strobe. Its 40 uA tail comes from a leg of its own on the bias block's mirror gate
 PD, switched at its drain, so the DAC's NDAC node never sees it. From `signoff run
-signoff/autotrim.toml` on the clean-clone CI build of commit 4fa3e3a (2026-12-27, rerun alone
-with patience = 2 after the CI run's time-outs, doc/failures.md), on the whole macro as Magic
-extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
+signoff/autotrim.toml` in the clean-clone CI run of commit ad43738 (2026-12-27; the same figures
+in the run of its records commit 90590f3), on the whole macro as Magic extracts it, the comparator drawn (its mismatch set of 5 samples runs at tt):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -761,7 +760,9 @@ pending rows failing, and the datasheet was regenerated from those reports. `.ci
 clone of the commit that did so, ad43738, with ../shared beside it and an empty HOME, was green in
 51 min 12 s (`make check` 3072 s): every configuration ended as before, signoff/autotrim.toml in
 SIGNOFF OPEN after 2997 s of rows, every fault was caught, `make source-drain` found no marker,
-the lock check passed and the datasheet matched its regenerated copy.
+the lock check passed and the datasheet matched its regenerated copy. The run of the commit that
+records it, 90590f3, was green in 49 min 17 s (`make check` 2957 s) with the same verdicts, faults
+and figures. Both miss the 30-minute aim by about 20 min.
 
 Tools: ngspice (with its Icarus co-simulation library), signoff, Magic, netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD and the stock OpenROAD flow at $FLOW_HOME, GNU make, patch, and

@@ -213,3 +213,6 @@ reports, and patience = 2), with ../shared beside it and an empty HOME, was gree
 (`make check` 3072 s). signoff/lemixtrim.toml took 1587 s for its rows and 600 s for its faults,
 and signoff/autotrim.toml 2997 s for its rows, past the 45 minutes that its on-chip trims had
 before. The 30-minute aim is missed by 21 min, and the savings named before were not made.
+
+`.ci/run` on a clean clone of 90590f3, which adds only the record above, was green in 49 min 17 s
+(`make check` 2957 s) with the same verdicts, faults and figures.

@@ -453,5 +453,5 @@ are done, and the macro's rows took 44 minutes where the run of commit 5236657 t
 machine, otherwise idle, ran one trim at tt in 21 min 2 s with the comparator's change and in
 19 min 53 s without it, the two runs partly side by side (`signoff sim signoff/autotrim.toml
 autotrim --corner tt --samples 0 -j 1` on clones of 4fa3e3a and 2e4b6ee, the same code and
-offsets 0.02 uV apart), so the change did not slow the loop. signoff/autotrim.toml now sets patience = 2, which doubles its time-outs, and no figure
-or limit changed.
+offsets 0.02 uV apart), so the change did not slow the loop. signoff/autotrim.toml now sets
+patience = 2, which doubles its time-outs, and no figure or limit changed.
